@@ -1,0 +1,56 @@
+# pudpulser build and checks
+BUILD := build
+VENV := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python3
+JOBS ?= $(shell nproc)
+CORNER ?= tt_1v80_27C
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+export TMPDIR := /tmp
+
+.PHONY: all setup rtl tables test check signoff pulse sweep-corners clean
+
+all: setup rtl
+
+# Python for the measurements, tests and plots
+setup: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+rtl: $(BUILD)/rtl/sar_cal.vvp
+
+# top is the d_cosim wrapper
+$(BUILD)/rtl/sar_cal.vvp: rtl/sar_cal.sv rtl/sar_cal_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s sar_cal_cosim -o $@ $^
+
+tables: setup
+	$(PYTHON) sizing/gmid.py --corner tt --temp 27
+
+test: setup rtl
+	$(PYTHON) -m pytest -q tests
+
+# every configuration; SIGNOFF OPEN passes, a failure stops
+signoff: setup rtl
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config -j $(JOBS) || exit 1; \
+	done
+
+check: test signoff
+
+# the whole circuit at typical: output pulse and its spectrum
+pulse: setup rtl
+	signoff sim signoff/pudpulser.toml tx --corner $(CORNER) -j $(JOBS) --out $(BUILD)/pulse
+	$(PYTHON) benches/plot_pulse.py $(BUILD)/pulse/spec/tx/$(CORNER)/tx.txt doc/pulse_tt.png
+
+# calibration at the outer corners of the DAC range
+sweep-corners: setup rtl
+	signoff sim signoff/sweep/corners.toml cal -j $(JOBS) --out $(BUILD)/sweep | tee $(BUILD)/sweep.log
+	$(PYTHON) benches/sweep_record.py $(BUILD)/sweep.log doc/sweep_corners.rst
+
+clean:
+	rm -rf $(BUILD)

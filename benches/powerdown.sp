@@ -1,0 +1,59 @@
+* powerdown: whole transmitter with en low and both clocks running
+.include harness.spice
+.include ../spice/bias.spice
+.include ../spice/starve_dac.spice
+.include ../spice/delay_line.spice
+.include ../spice/timing_gate.spice
+.include ../spice/timing_comparator.spice
+.include ../spice/glitch_gen.spice
+.include ../spice/scs.spice
+.include ../spice/line_bias.spice
+.include ../spice/combining_line.spice
+.include ../spice/sar_logic.spice
+.include ../spice/tap.spice
+.include ../spice/pudpulser.spice
+
+
+* supplies through the package, bench rail for drivers
+vsupply_a rail_a 0 {vdd}
+vsupply_tx rail_tx 0 {vdd}
+vbench vbench 0 {vdd}
+xpackage_a rail_a vdda package
+xpackage_tx rail_tx vddtx package
+
+* clocks and trigger running, enable low
+vref1g ref1g_src 0 pulse(0 {vdd} 2n 50p 50p 450p 1n)
+vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p 15.95n 32n)
+vtrig trig_src 0 pulse(0 {vdd} 20n 50p 50p 10n 100n)
+vhigh high_src 0 {vdd}
+vlow low_src 0 0
+xdrive_ref1g ref1g_src ref1g vbench drive
+xdrive_clk clk_src clk vbench drive
+xdrive_en low_src en vbench drive
+xdrive_trig trig_src trig vbench drive
+xdrive_high high_src high vbench drive
+xdrive_low low_src low vbench drive
+
+* reference current, metered
+xreference iref_out vbench reference
+vmeter_iref iref_out iref 0
+
+* reference pattern
+xdut vdda vddtx 0 en clk ref1g trig iref
++ low high low high low high low high
++ low high low high low low high high low high high high high high high high high low high low low low high low
++ rfout cal_done code4 code3 code2 code1 code0 pudpulser
+
+* antenna
+rantenna rfout 0 50
+
+.save i(vsupply_a) i(vsupply_tx) i(vmeter_iref) v(en)
+.tran 20p 300n 0 100p
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata powerdown.txt i(vsupply_a) i(vsupply_tx) i(vmeter_iref) v(en)
+.endc
+.end

@@ -1,0 +1,141 @@
+* scs_peak: one current source into line node 4, both polarities at code 7, then codes 1 to 7
+.include harness.spice
+.include ../spice/bias.spice
+.include ../spice/line_bias.spice
+.include ../spice/scs.spice
+.include ../spice/combining_line.spice
+
+* en at 10 ns, boost 74 to 170 ns, fast 74 to 360 ns; a positive pulse at 400 ns and a negative one
+* at 450 ns at code 7, then positive pulses at 500 ns plus 30 ns per code for codes 1 to 7.
+* The measures below use the same times.
+.param t_en=10n t_fast=74n t_handover=170n t_done=360n
+
+* supplies through the package, bench rail for drivers and pulse gates
+vsupply_a rail_a 0 {vdd}
+vsupply_tx rail_tx 0 {vdd}
+vbench vbench 0 {vdd}
+xpackage_a rail_a vdda package
+xpackage_tx rail_tx vddtx package
+
+* calibration-phase controls
+ven en_src 0 pwl(0 0 {t_en} 0 {t_en+50p} {vdd})
+vfast fast_src 0 pwl(0 0 {t_fast} 0 {t_fast+50p} {vdd} {t_done} {vdd} {t_done+50p} 0)
+vboost boost_src 0 pwl(0 0 {t_fast} 0 {t_fast+50p} {vdd} {t_handover} {vdd} {t_handover+50p} 0)
+xdrive_en en_src en vbench drive
+xdrive_fast fast_src fast vbench drive
+xdrive_boost boost_src boost vbench drive
+xreference iref vbench reference
+xbias vdda 0 en boost iref vbn_u vbn vbp bias
+xmid vdda 0 en fast vmid line_bias
+
+* magnitude bits: 7 for the two code-7 pulses, then the code counts up from 1 between pulses
+vmag2 mag2_src 0 pwl(0 0 380n 0 380.05n {vdd} 485n {vdd} 485.05n 0 575n 0 575.05n {vdd})
+vmag1 mag1_src 0 pwl(0 0 380n 0 380.05n {vdd} 485n {vdd} 485.05n 0 515n 0 515.05n {vdd}
++ 575n {vdd} 575.05n 0 635n 0 635.05n {vdd})
+vmag0 mag0_src 0 pwl(0 0 380n 0 380.05n {vdd} 515n {vdd} 515.05n 0 545n 0 545.05n {vdd}
++ 575n {vdd} 575.05n 0 605n 0 605.05n {vdd} 635n {vdd} 635.05n 0 665n 0 665.05n {vdd})
+xdrive_mag2 mag2_src mag2 vbench drive
+xdrive_mag1 mag1_src mag1 vbench drive
+xdrive_mag0 mag0_src mag0 vbench drive
+
+* pulses from kit gates: an edge and its inverse delayed through an inverter chain, 110 ps and
+* 125 ps at tt, 95 ps and 105 ps at ff
+vedge_p edge_p_src 0 pwl(0 0 400n 0 400.05n {vdd} 410n {vdd} 410.05n 0
++ 500n 0 500.05n {vdd} 510n {vdd} 510.05n 0 530n 0 530.05n {vdd} 540n {vdd} 540.05n 0
++ 560n 0 560.05n {vdd} 570n {vdd} 570.05n 0 590n 0 590.05n {vdd} 600n {vdd} 600.05n 0
++ 620n 0 620.05n {vdd} 630n {vdd} 630.05n 0 650n 0 650.05n {vdd} 660n {vdd} 660.05n 0
++ 680n 0 680.05n {vdd} 690n {vdd} 690.05n 0)
+vedge_n edge_n_src 0 pwl(0 0 450n 0 450.05n {vdd} 460n {vdd} 460.05n 0)
+xdrive_edge_p edge_p_src edge_p vbench drive
+xdrive_edge_n edge_n_src edge_n vbench drive
+xdelay_p1 edge_p 0 0 vbench vbench delay_p1 sky130_fd_sc_hd__inv_1
+xdelay_p2 delay_p1 0 0 vbench vbench delay_p2 sky130_fd_sc_hd__inv_1
+xdelay_p3 delay_p2 0 0 vbench vbench delay_p3 sky130_fd_sc_hd__inv_1
+xpulse_p edge_p delay_p3 0 0 vbench vbench pulse_p_n sky130_fd_sc_hd__nand2_4
+xdelay_n1 edge_n 0 0 vbench vbench delay_n1 sky130_fd_sc_hd__inv_2
+xdelay_n2 delay_n1 0 0 vbench vbench delay_n2 sky130_fd_sc_hd__inv_2
+xdelay_n3 delay_n2 0 0 vbench vbench delay_n3 sky130_fd_sc_hd__inv_2
+xdelay_n4 delay_n3 0 0 vbench vbench delay_n4 sky130_fd_sc_hd__inv_2
+xdelay_n5 delay_n4 0 0 vbench vbench delay_n5 sky130_fd_sc_hd__inv_2
+xpulse_n_b edge_n delay_n5 0 0 vbench vbench pulse_n_b sky130_fd_sc_hd__nand2_4
+xpulse_n pulse_n_b 0 0 vbench vbench pulse_n sky130_fd_sc_hd__inv_2
+
+* the source under test on node 4, its current read through vout_probe
+xdut vddtx 0 pulse_p_n pulse_n mag2 mag1 mag0 vbn vbp out scs
+vout_probe out n4 0
+
+* the other seven nodes carry idle sources, as in the transmitter
+vidle_high idle_high 0 {vdd}
+xtap1 vddtx 0 idle_high 0 idle_high idle_high idle_high vbn vbp n1 scs
+xtap2 vddtx 0 idle_high 0 idle_high idle_high idle_high vbn vbp n2 scs
+xtap3 vddtx 0 idle_high 0 idle_high idle_high idle_high vbn vbp n3 scs
+xtap5 vddtx 0 idle_high 0 idle_high idle_high idle_high vbn vbp n5 scs
+xtap6 vddtx 0 idle_high 0 idle_high idle_high idle_high vbn vbp n6 scs
+xtap7 vddtx 0 idle_high 0 idle_high idle_high idle_high vbn vbp n7 scs
+xtap8 vddtx 0 idle_high 0 idle_high idle_high idle_high vbn vbp n8 scs
+xline n1 n2 n3 n4 n5 n6 n7 n8 vmid rfout 0 combining_line
+rantenna rfout 0 50
+
+* a twin on its own node for the small-signal capacitances of its output and pulse inputs
+vcap_out cap_out 0 dc 0.9 ac 1
+vcap_p cap_p_n idle_high dc 0 ac 1
+vcap_n cap_n 0 dc 0 ac 1
+xcap vddtx 0 cap_p_n cap_n idle_high idle_high idle_high vbn vbp cap_out scs
+
+.options method=gear
+.tran 1p 720n 0 50p
+.save v(rfout) v(pulse_p_n) v(pulse_n) v(vmid) i(vout_probe) i(vcap_out) i(vcap_p) i(vcap_n)
+
+.control
+set num_threads=1
+run
+
+* peak current at code 7, each polarity, into the line node
+meas tran source_peak max i(vout_probe) from=399n to=403n
+meas tran sink_peak min i(vout_probe) from=449n to=453n
+let peak_p_ma = source_peak * 1e3
+let peak_n_ma = -sink_peak * 1e3
+let peak_ma = (peak_p_ma + peak_n_ma - abs(peak_p_ma - peak_n_ma)) / 2
+print peak_ma peak_p_ma peak_n_ma
+
+* pulse widths at half supply, from the bench gates
+meas tran pulse_p_fall when v(pulse_p_n)=0.9 fall=1 from=399n to=403n
+meas tran pulse_p_rise when v(pulse_p_n)=0.9 rise=1 from=399n to=403n
+meas tran pulse_n_rise when v(pulse_n)=0.9 rise=1 from=449n to=453n
+meas tran pulse_n_fall when v(pulse_n)=0.9 fall=1 from=449n to=453n
+let pulse_p_ps = (pulse_p_rise - pulse_p_fall) * 1e12
+let pulse_n_ps = (pulse_n_fall - pulse_n_rise) * 1e12
+print pulse_p_ps pulse_n_ps
+
+* one tap at code 7 into the antenna
+meas tran rf_high max v(rfout) from=399n to=405n
+meas tran rf_low min v(rfout) from=399n to=405n
+let one_tap_pp_mv = (rf_high - rf_low) * 1e3
+print one_tap_pp_mv
+
+* codes 1 to 7, positive
+meas tran code1 max i(vout_probe) from=499n to=503n
+meas tran code2 max i(vout_probe) from=529n to=533n
+meas tran code3 max i(vout_probe) from=559n to=563n
+meas tran code4 max i(vout_probe) from=589n to=593n
+meas tran code5 max i(vout_probe) from=619n to=623n
+meas tran code6 max i(vout_probe) from=649n to=653n
+meas tran code7 max i(vout_probe) from=679n to=683n
+let code1_ma = code1 * 1e3
+let code2_ma = code2 * 1e3
+let code3_ma = code3 * 1e3
+let code4_ma = code4 * 1e3
+let code5_ma = code5 * 1e3
+let code6_ma = code6 * 1e3
+let code7_ma = code7 * 1e3
+print code1_ma code2_ma code3_ma code4_ma code5_ma code6_ma code7_ma
+
+* capacitances of the twin at its operating point before en
+op
+ac lin 1 1g 1g
+let node_cap_ff = abs(imag(i(vcap_out))) / (2 * pi * 1e9) * 1e15
+let input_p_ff = abs(imag(i(vcap_p))) / (2 * pi * 1e9) * 1e15
+let input_n_ff = abs(imag(i(vcap_n))) / (2 * pi * 1e9) * 1e15
+print node_cap_ff input_p_ff input_n_ff
+.endc
+.end

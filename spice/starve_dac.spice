@@ -1,0 +1,71 @@
+* Starving-current DAC: fixed offset, 5-bit binary mirror, half unit, PMOS diode on vsp
+.subckt starve_dac vdda vss en code4 code3 code2 code1 code0 half vbn_u vsp
+* Multi-finger devices count every diffusion strip, inner strips shared: nf/2 drains for even nf.
+* Wire estimates at 0.1 fF/um: vbn_u and the source rail 70 um each along the units, vsp and spill 20 um.
+
+* Offset N0 = 14 units of 0.335 uA, so codes 0 to 31 give 14 to 45 units and the half unit 45.5 at most
+* (15.2 uA against 16). The typical line needs 2.54 times the current from 178.6 to 96.2 ps, and
+* (14 + 29) / (14 + 2) = 2.69 covers it with 6% to spare. A line 30% fast calibrates near 16 units,
+* where half an LSB is about 3 ps.
+
+* fixed units
+* unit W is 0.35 of the W=2 L=4 bias diode at the same L: 0.335 uA, gm/ID 14
+xfixed ufixed vbn_u tail vss sky130_fd_pr__nfet_01v8 w=9.8 l=4 nf=14 ad=1.421 as=1.624 pd=13.86 ps=15.84
+* same drop as a switched unit
+xfixed_on vsp vdda ufixed vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* bit 0, 1 unit
+xunit0 u0 vbn_u tail vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xinvert0 code0 vss vss vdda vdda code0_b sky130_fd_sc_hd__inv_1
+* steered, not switched off, so vbn_u and the unit drain never jump
+xon0 vsp code0 u0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff0 spill code0_b u0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* bit 1, 2 units
+xunit1 u1 vbn_u tail vss sky130_fd_pr__nfet_01v8 w=1.4 l=4 nf=2 ad=0.203 as=0.406 pd=1.98 ps=3.96
+xinvert1 code1 vss vss vdda vdda code1_b sky130_fd_sc_hd__inv_1
+xon1 vsp code1 u1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff1 spill code1_b u1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* bit 2, 4 units
+xunit2 u2 vbn_u tail vss sky130_fd_pr__nfet_01v8 w=2.8 l=4 nf=4 ad=0.406 as=0.609 pd=3.96 ps=5.94
+xinvert2 code2 vss vss vdda vdda code2_b sky130_fd_sc_hd__inv_1
+xon2 vsp code2 u2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff2 spill code2_b u2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* bit 3, 8 units
+xunit3 u3 vbn_u tail vss sky130_fd_pr__nfet_01v8 w=5.6 l=4 nf=8 ad=0.812 as=1.015 pd=7.92 ps=9.9
+xinvert3 code3 vss vss vdda vdda code3_b sky130_fd_sc_hd__inv_1
+xon3 vsp code3 u3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff3 spill code3_b u3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* bit 4, 16 units
+xunit4 u4 vbn_u tail vss sky130_fd_pr__nfet_01v8 w=11.2 l=4 nf=16 ad=1.624 as=1.827 pd=15.84 ps=17.82
+xinvert4 code4 vss vss vdda vdda code4_b sky130_fd_sc_hd__inv_1
+xon4 vsp code4 u4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff4 spill code4_b u4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* half unit, two units in series
+xhalfa uhalf vbn_u hmid vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xhalfb hmid vbn_u tail vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xinverth half vss vss vdda vdda half_b sky130_fd_sc_hd__inv_1
+xonh vsp half uhalf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoffh spill half_b uhalf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* power-down
+* under 1 mV at 15 uA
+xtail tail en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xrelease vsp en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* diodes
+* 7 um of starving PMOS over 0.55 um: 12.7 times the DAC current in each line stage
+xdiode vsp vsp vdda vdda sky130_fd_pr__pfet_01v8 w=0.55 l=0.18 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+* holds the steered-off drains near vsp
+xspill spill spill vdda vdda sky130_fd_pr__pfet_01v8 w=0.55 l=0.18 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+
+* wires
+cw_vbn_u vbn_u vss 7f
+cw_tail tail vss 7f
+cw_vsp vsp vss 2f
+cw_spill spill vss 2f
+.ends starve_dac

@@ -1,0 +1,54 @@
+* StrongARM timing comparator with a NOR SR latch
+.subckt timing_comparator vdda vss inp inn clk early
+* Wire estimates at 0.1 fF/um: clk 10 um, outa and outb 6 um, set and clear 4 um, early and early_n 5 um
+
+* input pair
+* lvt because a plain nfet_01v8 at vdda/2 sits at threshold at ss -40 C (540 ps aperture)
+* W=1 L=0.15 is the gate the line repeats as a dummy on its other taps
+xinp xa inp tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinn xb inn tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* tail
+* twice the pair, so the tail node falls in a few ps
+xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* regenerative pair
+* small, so the pair discharges little charge before the latch takes over
+xlatch_na outa outb xa vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlatch_nb outb outa xb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlatch_pa outa outb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlatch_pb outb outa vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* precharge
+* minimum size, the clock stays low for at least 16 ns
+xprecharge_a outa clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xprecharge_b outb clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* The outputs drive the latch through inverters, so outa and outb see equal loads whatever the
+* latch holds.
+xset_p set outa vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xset_n set outa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclear_p clear outb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclear_n clear outb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* SR latch, set when outa falls (inp above inn)
+* no timing need, the logic reads early a quarter cycle later
+xearly_p1 early_mid clear vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xearly_p2 early early_n early_mid vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xearly_n1 early clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xearly_n2 early early_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlate_p1 late_mid set vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlate_p2 early_n early late_mid vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlate_n1 early_n set vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlate_n2 early_n early vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire loads
+cw_clk clk vss 1f
+cw_outa outa vss 0.6f
+cw_outb outb vss 0.6f
+cw_set set vss 0.4f
+cw_clear clear vss 0.4f
+cw_early early vss 0.5f
+cw_early_n early_n vss 0.5f
+
+.ends timing_comparator

@@ -13,7 +13,8 @@
 .include ../spice/tap.spice
 .include ../spice/pudpulser.spice
 
-.param t_en=10n t_trig1=450n
+* cal_done rises near 386 ns, and the first trigger follows one clk cycle later
+.param t_en=10n t_trig1=418n
 
 * supplies through the package, bench rail for drivers
 vsupply_a rail_a 0 {vdd}
@@ -40,6 +41,7 @@ xdrive_low low_src low vbench drive
 * solver's own steps reach 60 ps on the tap ramps and the crossings would be interpolated across them
 vgrid_trig grid_trig 0 pulse(0 1m {t_trig1+0.2n} 9.99p 10p 10f 20p 90)
 rgrid_trig grid_trig 0 1k
+
 
 * reference current
 xreference iref vbench reference

@@ -11,12 +11,14 @@ lsupply supply_r vdda 1n
 vbench bench 0 {vdd}
 vdac_ground dac_vss 0 0
 
-* bias stand-in: 1 uA from a kit PMOS mirror into the W=2 L=4 unit diode
-ireference reference_gate 0 1u
+* bias stand-in: iref, 2 uA from a kit PMOS mirror, into the four W=1 L=4 devices of the unit diode
+ireference reference_gate 0 2u
 xreference reference_gate reference_gate bench bench sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmirror vbn_u reference_gate bench bench sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xunit_a vbn_u vbn_u 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xunit_b vbn_u vbn_u 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunit_c vbn_u vbn_u 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunit_d vbn_u vbn_u 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * inputs through kit buffers
 * MSB trial at 20 ns, full scale with the half unit at 100 ns

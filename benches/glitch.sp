@@ -94,8 +94,11 @@ meas tran tap4 when v(t4)=$&mid_rail rise=1
 meas tran tap5 when v(t5)=$&mid_rail rise=1
 let glitch_width_n_ps = (n_end - n_start) * 1e12
 let glitch_width_p_ps = (p_end - p_start) * 1e12
-let glitch_lag_n_ps = (n_start - tap4) * 1e12
-let glitch_lag_p_ps = (p_start - tap5) * 1e12
+let glitch_delay_n_ps = (n_start - tap4) * 1e12
+let glitch_delay_p_ps = (p_start - tap5) * 1e12
+
+* Each output is timed from its own tap, so the lag is what a negative tap adds to its spacing.
+let polarity_lag_ps = glitch_delay_n_ps - glitch_delay_p_ps
 
 * the worse width is the one farther from the middle of the 80 to 140 ps window
 let glitch_width_ps = glitch_width_n_ps
@@ -106,7 +109,7 @@ end
 * the idle outputs stay quiet
 meas tran idle_p_n_min min v(pulse_p_n4)
 meas tran idle_n_max max v(pulse_n5)
-print glitch_width_ps glitch_width_n_ps glitch_width_p_ps glitch_lag_n_ps glitch_lag_p_ps
+print glitch_width_ps glitch_width_n_ps glitch_width_p_ps glitch_delay_n_ps glitch_delay_p_ps polarity_lag_ps
 
 * Successive approximation on the code, as the calibration does: a bit stays set while the
 * line is still slower than 125 ps a stage. The width is then taken at the code found.
@@ -127,12 +130,16 @@ repeat 5
   let half_bit = $bit / 2
   set bit = "$&half_bit"
 end
+
+* calibrated code, run on past the trigger's falling edge at 5.05 ns
 alterparam code = $found
 reset
-tran 1p 4n 0 2p
+tran 1p 8n 0 2p
 let mid_rail = v(supply)[0] / 2
 meas tran first when v(t1)=$&mid_rail rise=1
 meas tran last when v(t8)=$&mid_rail rise=1
+meas tran tap4 when v(t4)=$&mid_rail rise=1
+meas tran tap5 when v(t5)=$&mid_rail rise=1
 meas tran n_start when v(pulse_n4)=$&mid_rail rise=1
 meas tran n_end when v(pulse_n4)=$&mid_rail fall=1
 meas tran p_start when v(pulse_p_n5)=$&mid_rail fall=1
@@ -145,6 +152,17 @@ let glitch_width_cal_ps = width_n
 if abs(width_p - 110) > abs(width_n - 110)
   let glitch_width_cal_ps = width_p
 end
-print calibrated_code calibrated_stage_ps glitch_width_cal_ps
+let polarity_lag_ps = ((n_start - tap4) - (p_start - tap5)) * 1e12
+print calibrated_code calibrated_stage_ps glitch_width_cal_ps polarity_lag_ps
+
+* A reset that lets drb rise before ts falls would fire a second pulse on the falling trigger.
+meas tran tap8_reset when v(t8)=$&mid_rail fall=1
+meas tran reset_n_max max v(pulse_n4) from=5n to=8n
+meas tran reset_p_n_min min v(pulse_p_n5) from=5n to=8n
+let reset_glitch_mv = reset_n_max * 1e3
+if v(supply)[0] - reset_p_n_min > reset_n_max
+  let reset_glitch_mv = (v(supply)[0] - reset_p_n_min) * 1e3
+end
+print reset_glitch_mv
 .endc
 .end

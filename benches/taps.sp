@@ -13,7 +13,8 @@
 .include ../spice/tap.spice
 .include ../spice/pudpulser.spice
 
-.param t_en=10n t_trig1=450n
+* cal_done rises near 386 ns, and the first trigger follows one clk cycle later
+.param t_en=10n t_trig1=418n
 
 * supplies through the package, bench rail for drivers
 vsupply_a rail_a 0 {vdd}
@@ -23,9 +24,9 @@ xpackage_a rail_a vdda package
 xpackage_tx rail_tx vddtx package
 
 * clocks aligned on their rising edges, enable, trigger train
-* ref1g stops once calibration is over, so the 2 MHz train runs at the solver's own steps
-vref1g ref1g_src 0 pulse(0 {vdd} 2n 50p 50p 450p 1n 440)
-vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p 15.95n 32n)
+* Both clocks stop once calibration is over, so the 2 MHz train runs at the solver's own steps.
+vref1g ref1g_src 0 pulse(0 {vdd} 2n 50p 50p 450p 1n 500)
+vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p 15.95n 32n 16)
 ven en_src 0 pwl(0 0 {t_en} 0 {t_en+50p} {vdd})
 vtrig trig_src 0 pwl(0 0
 + {t_trig1} 0 {t_trig1+50p} {vdd} {t_trig1+10n} {vdd} {t_trig1+10.05n} 0
@@ -75,7 +76,7 @@ xdut vdda vddtx 0 en clk ref1g trig iref
 rantenna rfout 0 50
 
 .save v(rfout) v(trig) v(cal_done) v(xdut.vmid)
-.tran 20p {t_trig1+5700n} 0 200p
+.tran 20p {t_trig1+5700n} 0 1n
 
 .control
 set wr_singlescale

@@ -13,7 +13,8 @@
 .include ../spice/tap.spice
 .include ../spice/pudpulser.spice
 
-.param t_en=10n t_trig1=450n period=500n
+* cal_done rises near 386 ns, and the first trigger follows one clk cycle later
+.param t_en=10n t_trig1=418n period=500n
 
 * supplies through the package, bench rail for drivers
 vsupply_a rail_a 0 {vdd}
@@ -44,6 +45,7 @@ vgrid_first grid_first 0 pulse(0 1m {t_trig1+0.2n} 9.99p 10p 10f 20p 140)
 rgrid_first grid_first 0 1k
 vgrid_second grid_second 0 pulse(0 1m {t_trig1+period+0.2n} 9.99p 10p 10f 20p 140)
 rgrid_second grid_second 0 1k
+
 
 * reference current, metered
 xreference iref_out vbench reference

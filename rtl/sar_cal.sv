@@ -1,6 +1,6 @@
 // Wake-up calibration of the delay line's starving current.
 // After en is synchronised, the bias and DAC settle for three cycles with boost and fast high,
-// boost is handed over for one cycle, and a 5-bit successive approximation runs MSB first.
+// boost is handed over for two cycles, and a 5-bit successive approximation runs MSB first.
 // Each step raises arm from the falling clk edge to the next rising edge, when early is read and
 // the trial bit is cleared if the line was early. The half unit then turns on, and a cycle later
 // done, tx_en and the end of fast follow. Every output comes straight from a flop, or from an XOR
@@ -22,11 +22,13 @@ module sar_cal (
 );
 
     // cycle numbers, counted in edges after the synchroniser
+    // The hand-over takes two cycles, because vbn_u settles from the bias buffer's offset with a
+    // time constant of 30 to 40 ns and must be within 1% at the first launch.
     localparam logic [3:0] HANDOVER   = 4'd3;
-    localparam logic [3:0] FIRST_STEP = 4'd4;
-    localparam logic [3:0] LAST_STEP  = 4'd8;
-    localparam logic [3:0] HALF_ON    = 4'd9;
-    localparam logic [3:0] FINISHED   = 4'd10;
+    localparam logic [3:0] FIRST_STEP = 4'd5;
+    localparam logic [3:0] LAST_STEP  = 4'd9;
+    localparam logic [3:0] HALF_ON    = 4'd10;
+    localparam logic [3:0] FINISHED   = 4'd11;
 
     logic       gated_clk;
     logic [1:0] sync;

@@ -2,13 +2,14 @@
 
 .subckt bias vdda vss en boost iref vbn_u vbn vbp
 
-* Junction areas are ad = as = 0.29 W and pd = ps = 2 (W + 0.29) throughout.
-* Wire loads at 0.1 fF per um: ref and pref 20 um, ref_boost and pref_boost 30 um, each boosted
-* output to its gate 30 um, each output 10 um.
+* Junction areas are ad = as = 0.29 W and pd = ps = 2 (W + 0.29) a diffusion strip, and
+* multi-finger devices share their inner strips (nf/2 drains for even nf).
+* Wire loads at 0.1 fF per um: reference 20 um, vbn_u, sink_gate, pref, pref_boost and each boosted
+* output to its gate 30 um, buffer nodes 10 um, vbn and vbp 10 um.
 
-* The boosted twins run from en until boost falls, so they use the synchroniser cycles too.
-* The falling edge of boost sets handed_over, which opens every pass gate and takes the twins
-* off ref. Only en clears it, so a second boost pulse leaves the plain branches alone.
+* control
+* The boosted twins and the buffer run from en until boost falls, so they use the synchroniser
+* cycles too. The falling edge of boost sets handed_over, and only en clears it.
 xenable_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xenable_p en_b en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xboost_n boost_b boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -23,53 +24,74 @@ xlate_b_n late_b late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12
 xlate_b_p late_b late vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * reference input
-* The series switch opens with en low, so the pin floats up and the bench source collapses.
-xentry iref en ref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xref_off ref en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 1 uA a device, gm/ID 16 at L=0.5, small so that iref alone charges ref
-xreference0 ref ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xreference1 ref ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* iref runs straight into the DAC unit diode, so the DAC current carries no mirror error and the
+* node needs no boosted twin. The series gate opens with en low, so the pin floats up and the bench
+* source collapses.
+xentry_n iref en reference vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xentry_p iref en_b reference vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreference_off reference en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* DAC unit diode, 0.5 uA a device at the DAC unit density, gm/ID 14
+xreference0 reference reference vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreference1 reference reference vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreference2 reference reference vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreference3 reference reference vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* plain branches, 0.5 uA to pref from a series pair and 1 uA to vbp
-xpref_sink_top pref ref pref_sink vss sky130_fd_pr__nfet_01v8 w=0.535 l=0.5 nf=1 ad=0.1552 as=0.1552 pd=1.65 ps=1.65
-xpref_sink_bottom pref_sink ref vss vss sky130_fd_pr__nfet_01v8 w=0.535 l=0.5 nf=1 ad=0.1552 as=0.1552 pd=1.65 ps=1.65
-xvbp_sink vbp ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* vbn_u joins the reference once the buffer has let go
+* The buffer offset leaves a step on vbn_u that decays with the plain time constant, 30 to 40 ns,
+* so it is gone by the first SAR launch 80 ns later.
+xjoin_n reference active_b vbn_u vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xjoin_p reference active vbn_u vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvbn_u_off vbn_u en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* boosted branches, 20 copies of each plain device
-* The pass gates are low-threshold, because ref and vbn_u sit near 0.75 V at ss, -40 C, where a
-* regular gate barely conducts from a 1.71 V rail. vbn passes through a PMOS alone and vbp through
-* an NMOS alone, so that once open each sees a reverse gate voltage. A full gate would leak enough
-* at ff, 85 C to pull vbp towards its idle twin.
+* buffer bias, about 37 uA at tt, 24 to 54 uA over the corners
+xbuffer_bias_off buffer_bias late vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* wide, so that its gate voltage moves little over the corners
+xbuffer_bias buffer_bias buffer_bias vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+rbuffer buffer_bias buffer_bias_low vss sky130_fd_pr__res_high_po w=0.35 l=20
+xbuffer_enable buffer_bias_low late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* buffer, unity gain, from the reference to vbn_u and the boosted sinks
+* Its input and output are switched off the reference and vbn_u before it stops, so the swing of
+* its inner nodes at turn-off lands on nodes that no longer matter.
+xbuffer_in_n reference active buffer_in vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbuffer_in_p reference active_b buffer_in vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbuffer_in_off buffer_in late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 2 ns into the 0.7 pF of DAC gates
+xbuffer_out_n sink_gate active vbn_u vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuffer_out_p sink_gate active_b vbn_u vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* twice the bias diode
+xtail tail buffer_bias vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* Low-threshold inputs in wells tied to the tail keep the tail in saturation at ss, -40 C.
+* offset sigma 1.7 mV from 10.9 mV um over 80 um2 a device, gm/gds 75
+xinput_plus buffer_mirror buffer_in tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xinput_minus sink_gate sink_gate tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* The mirror node sits within 40 mV of the reference over the corners, so both input drains see
+* nearly the same voltage and the systematic offset stays under 0.8 mV.
+xload_diode buffer_mirror buffer_mirror vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+xload_out sink_gate buffer_mirror vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+xbuffer_mirror_off buffer_mirror late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* plain sinks on vbn_u, copies of a reference device: 0.5 uA to pref, 1 uA to vbp
+xpref_sink pref vbn_u vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvbp_sink0 vbp vbn_u vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvbp_sink1 vbp vbn_u vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* boosted sinks, 20 copies of each plain sink, on the buffer output
 * The twins use m with mult, since only their aggregate has to match the plain device and the
 * kit scales the mismatch of one draw by mult.
-xref_pass_n ref active ref_boost vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xref_pass_p ref active_b ref_boost vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xref_boost_off ref_boost late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpref_boost_top pref_boost ref_boost pref_boost_sink vss sky130_fd_pr__nfet_01v8 w=0.535 l=0.5 nf=1 ad=0.1552 as=0.1552 pd=1.65 ps=1.65 mult=20 m=20
-xpref_boost_bottom pref_boost_sink ref_boost vss vss sky130_fd_pr__nfet_01v8 w=0.535 l=0.5 nf=1 ad=0.1552 as=0.1552 pd=1.65 ps=1.65 mult=20 m=20
-xvbp_boost_sink vbp_boost ref_boost vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=20 m=20
+xsink_off sink_gate late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpref_boost_sink pref_boost sink_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=20 m=20
+xvbp_boost_sink vbp_boost sink_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=40 m=40
 
 * pref diode and its mirrors, 0.5 uA a device, gm/ID 12 at L=1
 xpref pref pref vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvbn_u_source0 vbn_u pref vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvbn_u_source1 vbn_u pref vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvbn_source0 vbn pref vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvbn_source1 vbn pref vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpref_off pref en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * boosted twins
 xpref_boost pref_boost pref_boost vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=20 m=20
-xvbn_u_boost_source vbn_u_boost pref_boost vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=40 m=40
 xvbn_boost_source vbn_boost pref_boost vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=40 m=40
 xpref_boost_off pref_boost late vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* DAC unit diode, W=2 L=4 as two devices
-xvbn_u0 vbn_u vbn_u vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvbn_u1 vbn_u vbn_u vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvbn_u_off vbn_u en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* boosted twin, 20 uA
-xvbn_u_boost vbn_u_boost vbn_u_boost vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=40 m=40
-xvbn_u_pass_n vbn_u active vbn_u_boost vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvbn_u_pass_p vbn_u active_b vbn_u_boost vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * vbn diode, 30 devices of L=0.15 in series at 1 uA, so that it sees the short-channel
 * threshold of the current-source units and tracks them across corners
@@ -179,14 +201,17 @@ xvbp_pass vbp active vbp_boost vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 a
 xvbp_dummy vbp active_b vbp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire estimates
-cw_ref ref vss 2f
-cw_pref pref vss 2f
-cw_ref_boost ref_boost vss 3f
+cw_reference reference vss 2f
+cw_vbn_u vbn_u vss 3f
+cw_sink_gate sink_gate vss 3f
+cw_pref pref vss 3f
 cw_pref_boost pref_boost vss 3f
-cw_vbn_u_boost vbn_u_boost vss 3f
 cw_vbn_boost vbn_boost vss 3f
 cw_vbp_boost vbp_boost vss 3f
-cw_vbn_u vbn_u vss 1f
+cw_buffer_bias buffer_bias vss 1f
+cw_buffer_mirror buffer_mirror vss 1f
+cw_buffer_in buffer_in vss 1f
+cw_tail tail vss 1f
 cw_vbn vbn vss 1f
 cw_vbp vbp vss 1f
 

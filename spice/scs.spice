@@ -6,21 +6,24 @@
 * inner drain, so ad = 0.145 W and pd = W + 0.58, and their two outer sources give as = 0.29 W.
 * Wire loads at 0.1 fF per um: out 30 um, pulse_p and pulse_n_b 25 um, switch gates 15 um a unit,
 * vbn and vbp 30 um.
+* Every PMOS that is off in power-down or between pulses with the supply across it is pfet_01v8_hvt.
+* At ff, 1.89 V, 85 C a pfet_01v8 of L=0.15 leaks about 40 nA/um there, the hvt device 11 pA/um.
 
 * pulse inputs
-* inputs stay near 8 fF, below the 10 fF that the glitch generator may drive
-xinput_pn pulse_p pulse_p_n vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xinput_pp pulse_p pulse_p_n vddtx vddtx sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xinput_nn pulse_n_b pulse_n vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xinput_np pulse_n_b pulse_n vddtx vddtx sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* hvt pull-up W=8 with a W=2 pull-down keeps the input under 9 fF and still lifts pulse_p within a
+* 90 ps pulse
+xinput_pn pulse_p pulse_p_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinput_pp pulse_p pulse_p_n vddtx vddtx sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinput_nn pulse_n_b pulse_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xinput_np pulse_n_b pulse_n vddtx vddtx sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
-* magnitude bits, static, with L=0.18 PMOS for low leakage at ff, 85 C
+* magnitude bits
 xmag0_n mag0_b mag0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmag0_p mag0_b mag0 vddtx vddtx sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmag0_p mag0_b mag0 vddtx vddtx sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmag1_n mag1_b mag1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmag1_p mag1_b mag1 vddtx vddtx sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmag1_p mag1_b mag1 vddtx vddtx sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmag2_n mag2_b mag2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmag2_p mag2_b mag2 vddtx vddtx sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmag2_p mag2_b mag2 vddtx vddtx sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * PMOS switch gates, NAND of pulse_p and the bit
 * pull-down 3 um a unit in series drives 14 fF of switch gate in about 20 ps
@@ -38,16 +41,16 @@ xnand2_pulse gate_p2 pulse_p vddtx vddtx sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1
 xnand2_bit gate_p2 mag2 vddtx vddtx sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * NMOS switch gates, NOR of pulse_n_b and the inverted bit
-* pull-up 3 um a unit in series drives 5 fF of switch gate in about 20 ps
-xnor0_top gate_n0 pulse_n_b nor0 vddtx sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* pull-up 4 um a unit in series drives 5 fF of switch gate in about 20 ps, hvt on pulse_n_b
+xnor0_top gate_n0 pulse_n_b nor0 vddtx sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnor0_bottom nor0 mag0_b vddtx vddtx sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xnor0_pulse gate_n0 pulse_n_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnor0_bit gate_n0 mag0_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnor1_top gate_n1 pulse_n_b nor1 vddtx sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnor1_top gate_n1 pulse_n_b nor1 vddtx sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnor1_bottom nor1 mag1_b vddtx vddtx sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xnor1_pulse gate_n1 pulse_n_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnor1_bit gate_n1 mag1_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnor2_top gate_n2 pulse_n_b nor2 vddtx sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xnor2_top gate_n2 pulse_n_b nor2 vddtx sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xnor2_bottom nor2 mag2_b vddtx vddtx sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xnor2_pulse gate_n2 pulse_n_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnor2_bit gate_n2 mag2_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -55,7 +58,8 @@ xnor2_bit gate_n2 mag2_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16
 * PMOS units
 * source W=12 gives about 500 uA a unit at tt from the 16-device vbp stack in bias, same L
 * switch W=14 leaves the source 0.3 V of headroom with out at 1.0 V, 4 fF of drain a unit
-* L=0.18 cuts its leakage into the line at ff, 85 C from 70 nA a unit to under 1 nA
+* The switch is hvt because in power-down it holds off the whole stack of an off source. An L=0.18
+* pfet_01v8 switch would leak about 10 nA a current source at ff, 85 C.
 xsource_p0_0 mid_p0 vbp vddtx vddtx sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xsource_p1_0 mid_p1 vbp vddtx vddtx sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xsource_p1_1 mid_p1 vbp vddtx vddtx sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -63,13 +67,13 @@ xsource_p2_0 mid_p2 vbp vddtx vddtx sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=
 xsource_p2_1 mid_p2 vbp vddtx vddtx sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xsource_p2_2 mid_p2 vbp vddtx vddtx sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xsource_p2_3 mid_p2 vbp vddtx vddtx sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xswitch_p0_0 out gate_p0 mid_p0 vddtx sky130_fd_pr__pfet_01v8 w=14 l=0.18 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
-xswitch_p1_0 out gate_p1 mid_p1 vddtx sky130_fd_pr__pfet_01v8 w=14 l=0.18 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
-xswitch_p1_1 out gate_p1 mid_p1 vddtx sky130_fd_pr__pfet_01v8 w=14 l=0.18 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
-xswitch_p2_0 out gate_p2 mid_p2 vddtx sky130_fd_pr__pfet_01v8 w=14 l=0.18 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
-xswitch_p2_1 out gate_p2 mid_p2 vddtx sky130_fd_pr__pfet_01v8 w=14 l=0.18 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
-xswitch_p2_2 out gate_p2 mid_p2 vddtx sky130_fd_pr__pfet_01v8 w=14 l=0.18 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
-xswitch_p2_3 out gate_p2 mid_p2 vddtx sky130_fd_pr__pfet_01v8 w=14 l=0.18 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xswitch_p0_0 out gate_p0 mid_p0 vddtx sky130_fd_pr__pfet_01v8_hvt w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xswitch_p1_0 out gate_p1 mid_p1 vddtx sky130_fd_pr__pfet_01v8_hvt w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xswitch_p1_1 out gate_p1 mid_p1 vddtx sky130_fd_pr__pfet_01v8_hvt w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xswitch_p2_0 out gate_p2 mid_p2 vddtx sky130_fd_pr__pfet_01v8_hvt w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xswitch_p2_1 out gate_p2 mid_p2 vddtx sky130_fd_pr__pfet_01v8_hvt w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xswitch_p2_2 out gate_p2 mid_p2 vddtx sky130_fd_pr__pfet_01v8_hvt w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xswitch_p2_3 out gate_p2 mid_p2 vddtx sky130_fd_pr__pfet_01v8_hvt w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 
 * NMOS units
 * source W=5 gives about 540 uA a unit at tt from the 30-device vbn stack in bias, same L

@@ -3,14 +3,14 @@
 * Multi-finger devices count every diffusion strip, inner strips shared: nf/2 drains for even nf.
 * Wire estimates at 0.1 fF/um: vbn_u and the source rail 70 um each along the units, vsp and spill 20 um.
 
-* Offset N0 = 14 units of 0.335 uA, so codes 0 to 31 give 14 to 45 units and the half unit 45.5 at most
-* (15.2 uA against 16). The typical line needs 2.54 times the current from 178.6 to 96.2 ps, and
-* (14 + 29) / (14 + 2) = 2.69 covers it with 6% to spare. A line 30% fast calibrates near 16 units,
-* where half an LSB is about 3 ps.
+* Offset N0 = 13 units of 0.335 uA, so codes 0 to 31 give 13 to 44 units and the half unit 44.5 at most
+* (14.9 uA against 16). At tt a stage is about 40 ps plus 2180 ps over the unit count, so code 2 gives
+* 186 ps and code 29 gives 92 ps, which covers a line 30% fast (178.6 ps) and 30% slow (96.2 ps).
+* A line 30% fast calibrates near 15 units, where half an LSB is about 3 ps.
 
 * fixed units
-* unit W is 0.35 of the W=2 L=4 bias diode at the same L: 0.335 uA, gm/ID 14
-xfixed ufixed vbn_u tail vss sky130_fd_pr__nfet_01v8 w=9.8 l=4 nf=14 ad=1.421 as=1.624 pd=13.86 ps=15.84
+* unit W is 0.7 of a W=1 L=4 bias diode device at 0.5 uA: 0.335 uA, gm/ID 14
+xfixed ufixed vbn_u tail vss sky130_fd_pr__nfet_01v8 w=9.1 l=4 nf=13 ad=1.421 as=1.421 pd=13.86 ps=13.86
 * same drop as a switched unit
 xfixed_on vsp vdda ufixed vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -4,7 +4,7 @@
 module sar_reset_tb;
 
     localparam real HALF_PERIOD = 16.0;
-    localparam int  SEQUENCE_EDGES = 12;
+    localparam int  SEQUENCE_EDGES = 13;
 
     logic       clk = 1'b0;
     logic       en;
@@ -103,7 +103,7 @@ module sar_reset_tb;
         if (half_edge != SEQUENCE_EDGES - 1)
             fail($sformatf("half rose on edge %0d, not %0d", half_edge, SEQUENCE_EDGES - 1));
         if (boost_edges != 3) fail($sformatf("boost high for %0d cycles, not 3", boost_edges));
-        if (fast_edges != 10) fail($sformatf("fast high for %0d cycles, not 10", fast_edges));
+        if (fast_edges != 11) fail($sformatf("fast high for %0d cycles, not 11", fast_edges));
         if (arm_pulses != 5) fail($sformatf("%0d arm pulses, not 5", arm_pulses));
         if (code != threshold[4:0])
             fail($sformatf("final code %0d for a line early above %0d", code, threshold));

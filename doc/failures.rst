@@ -1,0 +1,79 @@
+Design failures
+===============
+
+Each failure met on the way to the first cut, with its cause and the fix taken. Figures are from
+schematic simulations at the corner named, run with ``signoff sim`` on the bench named.
+
+Starving chain
+--------------
+
+**Fixed part of the stage delay too large.** The part of a stage delay that does not scale with the
+starving current came out near 50 ps, not the 20 to 30 ps of the plan, so the DAC needed a wider
+current range. N0 was cut from about 20 to 14 units. The cost is half an LSB of about 2.85 ps at
+the fast end of the range (line_range bench).
+
+**Starving PMOS in triode.** With L = 0.5 um the starving devices ran so dense that vsp sat at 0.2
+to 0.35 V and the delay hardly followed the code. A small series switch PMOS also limited the
+current. The starving PMOS went to L = 0.18 um with more width, and the switch to W = 2.5 um.
+
+**vsp time constant against matching.** The time constant grows with L squared, which set
+L = 0.18 um for the starving devices and the vsp diode. The dac_settle bench gives 2.9 to 3.05 ns
+against 4 ns.
+
+**Glitch too wide.** Weak gates in the first glitch generator gave 150 to 190 ps. Tapered
+inverter chains and larger output gates brought it to 94 to 126 ps (glitch bench).
+
+**pulse_n collapsing at ss.** A NOR output stage with slow edges narrowed pulse_n to 61 ps at
+ss, -40 C. Both outputs now come from the same NAND3 with sharp edges.
+
+Calibration loop
+----------------
+
+**Comparator too slow at ss.** With nfet_01v8 inputs at vdda/2 the aperture was 139 ps at tt and
+537 ps at ss, -40 C, and a 10 mV input did not resolve at ss. An lvt input pair and a smaller
+latch brought the aperture to 41 and 105 ps (comparator bench).
+
+**Inverter delay could not follow the aperture.** The aperture grows 2.5 times from tt to ss,
+inverters only 1.2 to 1.4 times, so a fixed inverter delay in the launch path left skews of -51 ps
+at tt and -133 ps at ss. The launch delay is now a copy of the comparator core deciding on a fixed
+input step (gate_skew bench: +0.1 ps at tt).
+
+**Unknown band in the input bridge.** Between the two thresholds of adc_bridge Icarus saw x, and
+0 to x to 1 on clk counted as two rising edges. The bridge now has one threshold at vdda/2.
+
+**Analysis run twice.** A ``.tran`` card plus ``run`` in the control block ran the transient twice,
+and the second run could not reuse the Icarus image. The logic benches run their transient only
+from the control block.
+
+Output and bias
+---------------
+
+**Model limit at ff.** nfet_01v8 with two fingers of 2.75 to 3 um stopped ngspice at ff, 85 C with
+a negative mobility. The NMOS switches use W = 5 um in two fingers.
+
+**Switch leakage into the line.** PMOS switches at L = 0.15 um leaked about 6 uA into the line at
+ff, 85 C. They use L = 0.18 um.
+
+**Boosted branches kicking the plain ones.** At the hand-over the drains of the boosted twins
+collapsed, pulled the reference node and moved vbn_u by 5%. The twins now have their own gate node
+behind a pass gate.
+
+**Pass gates at ss, -40 C.** Regular pass gates did not conduct with the reference near 0.75 V
+from a 1.71 V rail. They are low-threshold devices, each a single device with a half-size dummy so
+that the open gate sees a reverse gate voltage and does not leak at ff.
+
+**Plain follower pair for vmid.** A complementary follower pair at 1 uA cannot source or sink
+6 uA within 50 mV, because weak inversion needs about 100 mV for that current step. The followers
+are now boosted by small mirrors.
+
+Whole transmitter
+-----------------
+
+**Simulation too slow.** The first cal run took 18.5 minutes for 450 ns. ngspice lowers trtol to 1
+for the whole circuit when XSPICE devices are present, which doubled the time points, and the
+sparse solver spent a third of the time in factoring 8,500 equations. KLU and ``set xtrtol=7`` (the
+analog default) brought it to 6.3 minutes with the same calibrated code.
+
+**Tap crossings interpolated across coarse steps.** The solver's own steps reached 60 to 100 ps on
+the tap ramps, so the interpolated 50% crossings scattered stage delays from 102 to 125 ps in one
+run. A grid of breakpoints every 10 ps while the taps fire gives 119 to 122 ps in the same run.

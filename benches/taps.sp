@@ -61,6 +61,25 @@ xdrive_mag4b mag4b_src mag4b vbench drive
 xdrive_mag4c mag4c_src mag4c vbench drive
 xdrive_others others_src others vbench drive
 
+* sampling grids: breakpoints every 10 ps while each measured pulse leaves the line, since the
+* solver's own steps reach 30 ps there and would cut the peaks
+vgrid0 grid0 0 pulse(0 1m {t_trig1+0n+0.2n} 9.99p 10p 10f 20p 140)
+rgrid0 grid0 0 1k
+vgrid1 grid1 0 pulse(0 1m {t_trig1+100n+0.2n} 9.99p 10p 10f 20p 140)
+rgrid1 grid1 0 1k
+vgrid2 grid2 0 pulse(0 1m {t_trig1+200n+0.2n} 9.99p 10p 10f 20p 140)
+rgrid2 grid2 0 1k
+vgrid3 grid3 0 pulse(0 1m {t_trig1+300n+0.2n} 9.99p 10p 10f 20p 140)
+rgrid3 grid3 0 1k
+vgrid4 grid4 0 pulse(0 1m {t_trig1+400n+0.2n} 9.99p 10p 10f 20p 140)
+rgrid4 grid4 0 1k
+vgrid5 grid5 0 pulse(0 1m {t_trig1+500n+0.2n} 9.99p 10p 10f 20p 140)
+rgrid5 grid5 0 1k
+vgrid6 grid6 0 pulse(0 1m {t_trig1+600n+0.2n} 9.99p 10p 10f 20p 140)
+rgrid6 grid6 0 1k
+vgrid7 grid7 0 pulse(0 1m {t_trig1+5200n+0.2n} 9.99p 10p 10f 20p 140)
+rgrid7 grid7 0 1k
+
 * reference current
 xreference iref vbench reference
 

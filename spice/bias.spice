@@ -47,7 +47,7 @@ xvbn_u_off vbn_u en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12
 xbuffer_bias_off buffer_bias late vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * wide, so that its gate voltage moves little over the corners
 xbuffer_bias buffer_bias buffer_bias vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-rbuffer buffer_bias buffer_bias_low vss sky130_fd_pr__res_high_po w=0.35 l=20
+xbuffer_resistor buffer_bias buffer_bias_low vss sky130_fd_pr__res_high_po w=0.35 l=20
 xbuffer_enable buffer_bias_low late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * buffer, unity gain, from the reference to vbn_u and the boosted sinks

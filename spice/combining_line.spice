@@ -2,20 +2,20 @@
 
 .subckt combining_line n1 n2 n3 n4 n5 n6 n7 n8 vmid rfout vss
 
-* Each node holds 60 fF, 51 fF of current-source drains plus a 9 fF MIM. A 50 ohm section then
+* Each node holds 60 fF, 54 fF of current-source drains plus a 6.5 fF MIM. A 50 ohm section then
 * needs L = 50^2 x 60 fF = 150 pH, and the section delay is 50 ohm x 60 fF = 3 ps.
 * Q = 10 at 4 GHz puts 2 pi x 4 GHz x 150 pH / 10 = 0.38 ohm in series with each inductor.
 * The kit has no inductor model, so plain L and R elements stand in for the line.
 
 * node trim
-xnode1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xnode2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xnode3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xnode4 n4 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xnode5 n5 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xnode6 n6 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xnode7 n7 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xnode8 n8 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xnode1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=2
+xnode2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=2
+xnode3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=2
+xnode4 n4 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=2
+xnode5 n5 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=2
+xnode6 n6 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=2
+xnode7 n7 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=2
+xnode8 n8 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=2
 
 * sections
 l1 n1 s1 150p

@@ -17,7 +17,7 @@ xup dr tb dr_source vdda sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 nf=1 ad=0.1827 as
 xdown dr tb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * leading edge
-* sets the pulse start against the trailing chain, widths near 115 ps at every corner
+* sized against the trailing chain for widths near 120 ps when calibrated, at every corner
 xlead0n lead1 tb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlead0p lead1 tb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xlead1n lead2 lead1 vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68

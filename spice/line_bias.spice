@@ -93,11 +93,12 @@ xgate_down_off gate_down en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 * Its offset source of five units takes 1.25 times its resting current of four, so the mirrors
 * only turn on once vmid sits about 10 mV below the half node. Mirrors of 4, 4 and 8 then source
 * 128 times the excess. Small stages wake far faster than one wide mirror.
-xup_switch up en_b up_drain vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The drain switches are minimum size, because their channel charge sits on the node that must
+* swing before the mirrors wake.
+xup_switch up en_b up_drain vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xup up_drain gate_up vmid vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=4 m=4
 xup_offset up_offset bias_p vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=5 m=5
-* The cascode on the half node keeps the channel charge of the offset units off the gate node,
-* which then wakes after a small swing.
+* offset cascode on the half node
 xup_cascode up half up_offset vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * L=0.18 PMOS, since L=0.15 leaks 8 nA/um at ff, 85 C
 xup_diode up up vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.18 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -114,7 +115,7 @@ xup_third_off up_third hold vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 
 * sinking follower, the same turned over
 xdown down_drain gate_down vmid vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=4 m=4
-xdown_switch down en down_drain vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdown_switch down en down_drain vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdown_offset down_offset bias_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=5 m=5
 xdown_cascode down half down_offset vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdown_diode down down vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -6,8 +6,8 @@
 * inner drain, so ad = 0.145 W and pd = W + 0.58, and their two outer sources give as = 0.29 W.
 * Wire loads at 0.1 fF per um: out 30 um, pulse_p and pulse_n_b 25 um, switch gates 15 um a unit,
 * vbn and vbp 30 um.
-* Every PMOS that is off in power-down or between pulses with the supply across it is pfet_01v8_hvt.
-* At ff, 1.89 V, 85 C a pfet_01v8 of L=0.15 leaks about 40 nA/um there, the hvt device 11 pA/um.
+* Every PMOS that is off in power-down or between pulses with the supply across it is pfet_01v8_hvt,
+* which leaks 11 pA/um at ff, 1.89 V, 85 C against 40 nA/um for a pfet_01v8 of L=0.15.
 
 * pulse inputs
 * hvt pull-up W=8 with a W=2 pull-down keeps the input under 9 fF and still lifts pulse_p within a

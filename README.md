@@ -1,0 +1,69 @@
+# pudpulser
+
+pudpulser is a low-band impulse-radio UWB pulse generator, hard IP for a wireless sensor
+microcontroller on SKY130. It sends 1 ns pulses centred near 4 GHz into a 50 ohm antenna, from a
+1.71 to 1.89 V supply between -40 and 85 C, and calibrates its own tap delay at wake-up.
+
+It is a distributed waveform generator. A trigger edge runs down an eight-stage current-starved
+delay line with taps 125 ps apart. Each tap fires a sign-steered glitch generator, which switches a
+dual-polarity current source (3-bit magnitude) onto a lumped 50 ohm combining line, so the antenna
+sees the sum of the eight weighted taps. Alternating signs make the 4 GHz carrier and the
+magnitudes shape the envelope. At wake-up a 5-bit SAR sets the starving current so that eight stage
+delays equal one period of the 1 GHz reference.
+
+```
+ ref1g ─► NAND(fast) ─► sync ─► launch flop ─► comparator copy ─► mux ─► stage 0 ─► t1 ─► ... ─► t8 ─► comparator inp
+                             └► strobe flop ─► mux ─► stage 0 copy ─► buffer ───────────────────────► comparator clk
+ trig ────────────────────────────────────────────────► mux (tx_en)               vmid ─► comparator inn ─► early
+ sar_cal (clk AND en) ◄── early     code[4:0], half ─► starve_dac ─► vsp (every starving PMOS)
+ iref ─► bias (boost during settle) ─► vbn_u (DAC unit), vbn, vbp (current sources)
+ tap k: t_k ─► glitch_gen (sign_k, tx_en) ─► scs (mag_k) ─► line node k
+ line: node 1 ─► 50 ohm ─► vmid (line_bias) ... node 8 ─► pad ─► DC block ─► rfout, 50 ohm antenna
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Requirements
+
+| Tool | Used for |
+|---|---|
+| `signoff` | The project's sign-off: it runs every bench at every corner and holds each figure to the specification. The project needs it, and only a run whose last line is `SIGNOFF PASS` is signed off |
+| ngspice 45 with XSPICE d_cosim | Every circuit simulation |
+| Icarus Verilog 13 | The SAR logic, inside ngspice through d_cosim, and its reset test |
+| SKY130 PDK (`$PDK_ROOT/sky130A`) | Device models and the kit's standard cells |
+| Python 3 | Measurements, tests and plots; `make` installs NumPy, SciPy, Matplotlib and pytest into `build/venv` |
+
+## Getting started
+
+Two commands do all the set-up on a fresh machine:
+
+```
+make pulse    # whole circuit at tt: writes doc/pulse_tt.png, the output pulse and its spectrum
+make check    # pytest, then signoff run on every configuration in signoff/
+```
+
+`make sweep-corners` runs the calibration at ss, 85 C and ff, -40 C and writes
+doc/sweep_corners.rst. `bash .ci/run` is what CI runs: it installs what is missing and calls
+`make check`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | One block a file; tap.spice and pudpulser.spice are the levels above |
+| rtl/ | SAR logic and its d_cosim wrapper |
+| benches/ | ngspice decks and their post scripts |
+| meas/ | Spectrum, edge, amplitude and current measurements |
+| sizing/ | gm/ID, delay and leakage tables built from ngspice sweeps |
+| signoff/ | Sign-off configurations and the list of open items, signoff/pending |
+| tests/ | pytest tests with their cases |
+| doc/ | Datasheet, design review, design failures, simulation notes, run times |
+
+## Open items
+
+Every row, cell and fault of the specification that is not met or not built yet stands in
+`signoff/pending` with its figure and reason, and CI prints that list. The largest are the
+behavioural model, the logic benches and flow, the layout of the delay line and comparator, and the
+planted faults.

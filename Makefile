@@ -33,12 +33,14 @@ tables: setup
 test: setup rtl
 	$(PYTHON) -m pytest -q tests
 
-# every configuration; SIGNOFF OPEN passes, a failure stops
+# every configuration, each run to its end; SIGNOFF OPEN passes, any other verdict fails the target
 signoff: setup rtl
-	@for config in $(CONFIGS); do \
+	@failed=""; \
+	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config -j $(JOBS) || exit 1; \
-	done
+	  signoff run $$config -j $(JOBS) || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "signoff failed:$$failed"; exit 1; fi
 
 check: test signoff
 

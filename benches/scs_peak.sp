@@ -38,27 +38,18 @@ xdrive_mag2 mag2_src mag2 vbench drive
 xdrive_mag1 mag1_src mag1 vbench drive
 xdrive_mag0 mag0_src mag0 vbench drive
 
-* pulses from kit gates: an edge and its inverse delayed through an inverter chain, 110 ps and
-* 125 ps at tt, 95 ps and 105 ps at ff
-vedge_p edge_p_src 0 pwl(0 0 400n 0 400.05n {vdd} 410n {vdd} 410.05n 0
-+ 500n 0 500.05n {vdd} 510n {vdd} 510.05n 0 530n 0 530.05n {vdd} 540n {vdd} 540.05n 0
-+ 560n 0 560.05n {vdd} 570n {vdd} 570.05n 0 590n 0 590.05n {vdd} 600n {vdd} 600.05n 0
-+ 620n 0 620.05n {vdd} 630n {vdd} 630.05n 0 650n 0 650.05n {vdd} 660n {vdd} 660.05n 0
-+ 680n 0 680.05n {vdd} 690n {vdd} 690.05n 0)
-vedge_n edge_n_src 0 pwl(0 0 450n 0 450.05n {vdd} 460n {vdd} 460.05n 0)
-xdrive_edge_p edge_p_src edge_p vbench drive
-xdrive_edge_n edge_n_src edge_n vbench drive
-xdelay_p1 edge_p 0 0 vbench vbench delay_p1 sky130_fd_sc_hd__inv_1
-xdelay_p2 delay_p1 0 0 vbench vbench delay_p2 sky130_fd_sc_hd__inv_1
-xdelay_p3 delay_p2 0 0 vbench vbench delay_p3 sky130_fd_sc_hd__inv_1
-xpulse_p edge_p delay_p3 0 0 vbench vbench pulse_p_n sky130_fd_sc_hd__nand2_4
-xdelay_n1 edge_n 0 0 vbench vbench delay_n1 sky130_fd_sc_hd__inv_2
-xdelay_n2 delay_n1 0 0 vbench vbench delay_n2 sky130_fd_sc_hd__inv_2
-xdelay_n3 delay_n2 0 0 vbench vbench delay_n3 sky130_fd_sc_hd__inv_2
-xdelay_n4 delay_n3 0 0 vbench vbench delay_n4 sky130_fd_sc_hd__inv_2
-xdelay_n5 delay_n4 0 0 vbench vbench delay_n5 sky130_fd_sc_hd__inv_2
-xpulse_n_b edge_n delay_n5 0 0 vbench vbench pulse_n_b sky130_fd_sc_hd__nand2_4
-xpulse_n pulse_n_b 0 0 vbench vbench pulse_n sky130_fd_sc_hd__inv_2
+* pulses of 100 ps at half supply with 30 ps edges, the narrowest width and the edges of the glitch
+* generator once calibrated, the same at every corner. They come straight from the sources,
+* because a kit buffer at ss, -40 C swallows a 100 ps low pulse.
+vpulse_p pulse_p_n 0 pwl(0 {vdd} 400n {vdd} 400.03n 0 400.10n 0 400.13n {vdd}
++ 500n {vdd} 500.03n 0 500.10n 0 500.13n {vdd}
++ 530n {vdd} 530.03n 0 530.10n 0 530.13n {vdd}
++ 560n {vdd} 560.03n 0 560.10n 0 560.13n {vdd}
++ 590n {vdd} 590.03n 0 590.10n 0 590.13n {vdd}
++ 620n {vdd} 620.03n 0 620.10n 0 620.13n {vdd}
++ 650n {vdd} 650.03n 0 650.10n 0 650.13n {vdd}
++ 680n {vdd} 680.03n 0 680.10n 0 680.13n {vdd})
+vpulse_n pulse_n 0 pwl(0 0 450n 0 450.03n {vdd} 450.10n {vdd} 450.13n 0)
 
 * the source under test on node 4, its current read through vout_probe
 xdut vddtx 0 pulse_p_n pulse_n mag2 mag1 mag0 vbn vbp out scs
@@ -83,7 +74,7 @@ vcap_n cap_n 0 dc 0 ac 1
 xcap vddtx 0 cap_p_n cap_n idle_high idle_high idle_high vbn vbp cap_out scs
 
 .options method=gear
-.tran 1p 720n 0 50p
+.tran 1p 720n 0 200p
 .save v(rfout) v(pulse_p_n) v(pulse_n) v(vmid) i(vout_probe) i(vcap_out) i(vcap_p) i(vcap_n)
 
 .control

@@ -77,3 +77,19 @@ analog default) brought it to 6.3 minutes with the same calibrated code.
 **Tap crossings interpolated across coarse steps.** The solver's own steps reached 60 to 100 ps on
 the tap ramps, so the interpolated 50% crossings scattered stage delays from 102 to 125 ps in one
 run. A grid of breakpoints every 10 ps while the taps fire gives 119 to 122 ps in the same run.
+
+**vmid step at ss, -40 C (unmet, pending).** While 6 uA is sunk and sourced after calibration,
+the boosted followers hold vmid within 31 mV at the best corner against the 50 mV of the output
+configuration's vmid_step row, but move it 74 mV at ss, 1.71 V, -40 C (CI run of commit 527828d),
+where the follower mirrors need more gate swing before they wake. Three variants were tried on the vmid_hold bench at that corner (signoff sim, 2026-12-20):
+a higher mirror gain with a larger bypass capacitor (about 58 mV), a diode stack that starts the
+mirrors earlier (54 to 58 mV), and class-AB clamps (49.7 mV, but at ff, 85 C the clamps fought
+each other and the quiescent current broke its 1 uA row). None held both rows, so the row stands
+in signoff/pending with its figure, and the first cut keeps the boosted followers.
+
+**Positive taps silent at ss, -40 C.** In the tx bench at ss the PMOS units sent almost nothing:
+the spectral peak fell to 0.3 GHz and the in-band energy to 52%. The current source's single input
+inverter, a W=8 hvt pull-up, lifted pulse_p only to 0.65 V within the 120 ps glitch, into about
+50 fF of NAND input; the NMOS side reached 1.25 V on its largest switch gate. The scs_peak bench
+had not shown it, because its pulses came from kit gates that widen at ss. Its pulses are now
+100 ps wide at every corner, and each input path is three tapered inverters.

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Delay of one starved delay-line stage against DAC current, from ngspice transient sweeps.
-
-Usage: sizing/delay.py [--corner tt] [--temp 27] [--vdd 1.8] [--out sizing/tables]
-       sizing/delay.py --size                  (DAC offset, unit and diode from the tt table)
-"""
+"""Delay of one starved delay-line stage against DAC current, from ngspice transient sweeps."""
 
 import argparse
 import csv

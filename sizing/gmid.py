@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""gm/ID tables of the kit's 1.8 V devices, from ngspice DC sweeps.
-
-Usage: sizing/gmid.py [--corner tt] [--temp 27] [--out sizing/tables]
-       sizing/gmid.py --lookup nfet 0.5 12      (current density at gm/ID = 12 /V, L = 0.5 um)
-"""
+"""gm/ID tables of the kit's 1.8 V devices, from ngspice DC sweeps."""
 
 import argparse
 import csv

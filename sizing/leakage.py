@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Off-state leakage and on-current of the kit's 1.8 V devices against channel length.
-
-Usage: sizing/leakage.py [--out sizing/tables]
-
-Leakage is taken at the fast corner, 1.89 V, 85 C with vgs = 0 and the full supply across the device.
-Drive is the saturation current with the full supply on gate and drain, at the slow corner, 1.71 V,
--40 C and at typical. Both are per um of width.
-"""
+"""Off-state leakage at ff, 85 C and drive current of the kit's 1.8 V devices against length."""
 
 import argparse
 import csv

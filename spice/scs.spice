@@ -5,17 +5,32 @@
 * Single-finger devices have ad = as = 0.29 W and pd = ps = 2 (W + 0.29). The nf=2 switches share their
 * inner drain, so ad = 0.145 W and pd = W + 0.58, and their two outer sources give as = 0.29 W.
 * Wire loads at 0.1 fF per um: out 30 um, pulse_p and pulse_n_b 25 um, switch gates 15 um a unit,
-* vbn and vbp 30 um.
+* vbn and vbp 30 um, the inner nodes of the input chains 5 um.
 * Every PMOS that is off in power-down or between pulses with the supply across it is pfet_01v8_hvt,
 * which leaks 11 pA/um at ff, 1.89 V, 85 C against 40 nA/um for a pfet_01v8 of L=0.15.
 
-* pulse inputs
-* hvt pull-up W=8 with a W=2 pull-down keeps the input under 9 fF and still lifts pulse_p within a
-* 90 ps pulse
-xinput_pn pulse_p pulse_p_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinput_pp pulse_p pulse_p_n vddtx vddtx sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xinput_nn pulse_n_b pulse_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xinput_np pulse_n_b pulse_n vddtx vddtx sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+* pulse inputs, three tapered inverters a path
+* A single input inverter with a W=8 hvt pull-up lifted pulse_p only to 0.65 V within a 120 ps
+* glitch at ss, -40 C. Three stages with a fan-out near 3 keep the input near 6 fF and drive the
+* 50 fF of NAND and NOR inputs with edges of about 30 ps. The PMOS that is off between pulses
+* with the supply across it is hvt in every stage.
+* pulse_p: pulse_p_n (high between pulses) to p_a (low) to p_b (high) to pulse_p (low)
+xinput_p_a_n p_a pulse_p_n vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xinput_p_a_p p_a pulse_p_n vddtx vddtx sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* the pull-down makes the leading edge, the pull-up is on between pulses
+xinput_p_b_n p_b p_a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinput_p_b_p p_b p_a vddtx vddtx sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* hvt W=16 lifts the 50 fF of NAND input in about 30 ps at tt
+xinput_p_c_n pulse_p p_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xinput_p_c_p pulse_p p_b vddtx vddtx sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* pulse_n: pulse_n (low between pulses) to n_a (high) to n_b (low) to pulse_n_b (high)
+xinput_n_a_n n_a pulse_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xinput_n_a_p n_a pulse_n vddtx vddtx sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xinput_n_b_n n_b n_a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xinput_n_b_p n_b n_a vddtx vddtx sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* W=8 pulls the 60 fF of NOR input down in about 25 ps at tt
+xinput_n_c_n pulse_n_b n_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinput_n_c_p pulse_n_b n_b vddtx vddtx sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * magnitude bits
 xmag0_n mag0_b mag0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -101,6 +116,10 @@ xdecoupling vddtx vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 cw_out out vss 3f
 cw_pulse_p pulse_p vss 2.5f
 cw_pulse_n_b pulse_n_b vss 2.5f
+cw_p_a p_a vss 0.5f
+cw_p_b p_b vss 0.5f
+cw_n_a n_a vss 0.5f
+cw_n_b n_b vss 0.5f
 cw_gate_p0 gate_p0 vss 1.5f
 cw_gate_n0 gate_n0 vss 1.5f
 cw_gate_p1 gate_p1 vss 3f

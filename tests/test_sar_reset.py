@@ -40,15 +40,16 @@ def test_enable_phase(simulation, offset_ps):
 
 
 def test_unknown_outputs_fail(simulation, tmp_path):
-    # An RTL without a reset on the code must fail the unknown-output check.
-    broken = (ROOT / "rtl" / "sar_cal.sv").read_text().replace(
-        "if (!en) code <= 5'b00000;", "if (!en) ;")
-    assert broken != (ROOT / "rtl" / "sar_cal.sv").read_text()
-    source = tmp_path / "sar_cal.sv"
-    source.write_text(broken)
+    # The deliberate test bug in tests/cases removes the reset of the code, applied to a copy.
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl" / "sar_cal.sv").write_text((ROOT / "rtl" / "sar_cal.sv").read_text())
+    patched = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i",
+                              str(ROOT / "tests" / "cases" / "sar_no_code_reset.patch")],
+                             capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
     image = tmp_path / "broken.vvp"
-    built = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(source), str(SOURCES[1])],
-                           capture_output=True, text=True)
+    built = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(tmp_path / "rtl" / "sar_cal.sv"),
+                            str(SOURCES[1])], capture_output=True, text=True)
     assert built.returncode == 0, built.stdout + built.stderr
     log = run(image, 13, 5000)
     assert "unknown output" in log

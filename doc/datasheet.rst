@@ -1,0 +1,168 @@
+pudpulser datasheet
+===================
+
+pudpulser sends 1 ns impulse-radio UWB pulses centred near 4 GHz into a 50 ohm antenna. A trigger
+edge runs down an eight-stage current-starved delay line. Each tap fires a glitch generator that
+switches a dual-polarity current source onto a lumped 50 ohm combining line, so the antenna sees
+the sum of eight weighted, time-shifted pulses. Alternating tap signs make the carrier and the
+magnitudes shape the envelope. At wake-up a 5-bit SAR sets the starving current so that eight
+stage delays equal one period of the 1 GHz reference.
+
+Every figure on this page is a schematic simulation on the kit's transistor models, with junction
+areas and estimated wire loads. Nothing is drawn or extracted yet, and the behavioural model does
+not exist yet.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 74
+
+   * - Port
+     - Dir
+     - Description
+   * - vdda, vddtx, vss
+     - supply
+     - 1.71 to 1.89 V. vddtx feeds the current sources and their 160 pF of decoupling, vdda the rest
+   * - en
+     - in
+     - High runs the IP. Low is power-down and resets the logic
+   * - clk
+     - in
+     - 31.25 MHz logic clock, rising edges aligned with rising edges of ref1g
+   * - ref1g
+     - in
+     - 1 GHz calibration reference, may keep running at any time
+   * - trig
+     - in
+     - A rising edge sends one pulse, 2 MHz nominal, ignored until cal_done
+   * - iref
+     - in
+     - 2 uA reference current sourced into the IP
+   * - sign7 .. sign0
+     - in
+     - Tap sign, 1 is positive. sign0 belongs to tap 1
+   * - mag23 .. mag0
+     - in
+     - Tap magnitude, 3 bits a tap, 0 is off. mag2 .. mag0 belong to tap 1
+   * - rfout
+     - out
+     - Antenna pin, AC coupled, 50 ohm
+   * - cal_done
+     - out
+     - Calibration finished, bias settled, taps armed
+   * - cal_code4 .. cal_code0
+     - out
+     - Calibrated DAC code, for observation
+
+Operation
+---------
+
+While en is low the IP draws only leakage. The iref pin floats up behind an open switch, clk is
+gated off ahead of the logic and ref1g stops at a NAND that is enabled only during calibration.
+
+When en rises, the logic counts two clk cycles through its synchroniser and then runs the
+calibration:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 35
+
+   * - Phase
+     - Cycles
+     - Outputs
+   * - Bias, DAC and vmid settle, MSB trial loaded
+     - 3
+     - fast and boost high
+   * - Hand-over from the boosted bias
+     - 2
+     - boost low, fast high
+   * - Successive approximation, MSB first
+     - 5
+     - arm for one cycle a step
+   * - Half unit on
+     - 1
+     - half high
+   * - Done
+     - 1
+     - done, tx_en high, fast low
+
+Each step sets the trial bit on a rising clk edge and raises arm on the falling edge. The timing
+gate launches one ref1g edge down the line and strobes the comparator with the next, through a
+copy of stage 0 and of the comparator core, so both paths move alike with the code. A line whose
+eighth tap rose before the strobe is early, so its bit is cleared. With clk at 32 ns, cal_done
+rises about 376 ns after en. The first trigger may follow one clk cycle later.
+
+After cal_done, each trig edge passes the launch mux into the line. A tap whose magnitude is not
+zero fires its PMOS units (sign 1) or NMOS units (sign 0) for the width of its glitch, about 120 ps
+once calibrated, and the eight currents add on the line.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Block
+     - Function
+   * - bias
+     - iref diode behind a series switch, gates for the DAC unit (vbn_u) and the current sources
+       (vbn, vbp). Boosted branches, 20 times the current, settle the gates at wake-up and hand
+       over through a unity-gain buffer
+   * - starve_dac
+     - NMOS mirror DAC of 13 fixed units plus a binary-weighted 1 to 16, and a half unit switched on
+       at the end. Its PMOS diode gives vsp to every starving PMOS
+   * - delay_line
+     - Stage 0 and eight taps, each an inverter and a PMOS-starved inverter
+   * - timing_gate
+     - ref1g entry NAND, synchroniser, launch and strobe flops, trig mux and the strobe path copy
+   * - timing_comparator
+     - StrongARM latch with lvt inputs and an SR latch, t8 against vmid
+   * - glitch_gen
+     - NAND glitch on the rising tap edge, its width from a starved stage on vsp, steered by sign
+   * - scs
+     - PMOS and NMOS units weighted 1, 2 and 4 with their gate logic and three tapered input
+       inverters a polarity
+   * - line_bias
+     - vmid for the line and the comparator, strong during calibration, then boosted followers
+   * - combining_line
+     - Eight-section LC ladder at 50 ohm with Q = 10, back termination at tap 1, DC block and
+       rfout at tap 8
+   * - sar_cal
+     - Synthesisable SAR logic, run through d_cosim on Icarus behind kit buffers
+
+Results
+-------
+
+RESULTS
+
+Departures from the plan
+------------------------
+
+**Boost has its own output.** The plan kept the boosted bias branches on while fast was high, so
+the search ran with them and the pulses without them. A small mismatch between the two moves
+every stage after the search. boost now falls two cycles before the first decision, the DAC diode
+carries iref itself and a unity-gain buffer holds the boosted nodes during the settle phase.
+Calibration takes two more cycles than the plan's eleven.
+
+**Launch delay.** The plan placed a fixed delay ahead of stage 0. No inverter delay follows the
+comparator's aperture over the corners, so the launch path now runs through a copy of the
+comparator core deciding on a fixed step.
+
+**DAC offset.** The fixed part of a stage delay came out near 50 ps, so the DAC has 13 fixed units
+rather than about 20, to keep two codes to spare at each end of the range.
+
+**Leakage devices.** Every PMOS that sits off with the supply across it in power-down is
+pfet_01v8_hvt, or at least L = 0.18 um, or stacked under an off device. A pfet_01v8 at
+L = 0.15 um leaks about 40 nA/um at ff, 1.89 V, 85 C.
+
+**Current-source inputs.** Each polarity enters the current source through three tapered
+inverters rather than one, so that a 100 ps glitch still turns the switches fully on at ss, -40 C.
+
+Not yet built
+-------------
+
+The behavioural model, the logic's self-checking bench and its flow, the layout of delay_line and
+timing_comparator, and the four planted faults. Each stands in signoff/pending.

@@ -66,6 +66,28 @@ that the open gate sees a reverse gate voltage and does not leak at ff.
 6 uA within 50 mV, because weak inversion needs about 100 mV for that current step. The followers
 are now boosted by small mirrors.
 
+**vmid step at ss, -40 C (unmet, pending).** While 6 uA is sunk and sourced after calibration,
+the boosted followers hold vmid within 31 mV at the best corner against the 50 mV of the output
+configuration's vmid_step row, but move it 74 mV at ss, 1.71 V, -40 C (CI run of commit 527828d),
+where the follower mirrors need more gate swing before they wake. Three variants were tried on
+the vmid_hold bench at that corner (signoff sim, 2026-12-20): a higher mirror gain with a larger bypass capacitor (about 58 mV), a diode stack that starts the
+mirrors earlier (54 to 58 mV), and class-AB clamps (49.7 mV, but at ff, 85 C the clamps fought
+each other and the quiescent current broke its 1 uA row). None held both rows, so the row stands
+in signoff/pending with its figure, and the first cut keeps the boosted followers.
+
+**Positive taps silent at ss, -40 C.** In the tx bench at ss the PMOS units sent almost nothing:
+the spectral peak fell to 0.3 GHz and the in-band energy to 52%. The current source's single input
+inverter, a W=8 hvt pull-up, lifted pulse_p only to 0.65 V within the 120 ps glitch, into about
+50 fF of NAND input. The NMOS side reached 1.25 V on its largest switch gate. The scs_peak bench
+had not shown it, because its pulses came from kit gates that widen at ss. Its pulses are now
+100 ps wide at every corner, and each input path is three tapered inverters, which give 2.95 mA
+at ss and 3.61 mA at tt on that bench (signoff sim, 2026-12-20).
+
+**Leakage in power-down.** The first powerdown run drew 13 uA at ff, 1.89 V, 85 C. Short
+pfet_01v8 devices that sit off with the supply across them in the glitch generators and current
+sources leak about 40 nA/um there (sizing/leakage.py). Those devices are now hvt, L = 0.18 um or
+stacked under an off device.
+
 Whole transmitter
 -----------------
 
@@ -74,22 +96,13 @@ for the whole circuit when XSPICE devices are present, which doubled the time po
 sparse solver spent a third of the time in factoring 8,500 equations. KLU and ``set xtrtol=7`` (the
 analog default) brought it to 6.3 minutes with the same calibrated code.
 
+**KLU stalling the block benches.** With the whole output configuration on KLU, the scs_peak bench
+timed out after 30 minutes at tt and ss. A 5 ns run showed the cause: 40 Newton iterations a time
+point from the very start, against 2 without KLU, for the same netlist. The tx bench on KLU takes
+4.5 a point, so the whole-circuit configurations keep KLU and the output configuration uses the
+default sparse solver. scs_peak now runs in about 3 minutes.
+
 **Tap crossings interpolated across coarse steps.** The solver's own steps reached 60 to 100 ps on
 the tap ramps, so the interpolated 50% crossings scattered stage delays from 102 to 125 ps in one
 run. A grid of breakpoints every 10 ps while the taps fire gives 119 to 122 ps in the same run.
 
-**vmid step at ss, -40 C (unmet, pending).** While 6 uA is sunk and sourced after calibration,
-the boosted followers hold vmid within 31 mV at the best corner against the 50 mV of the output
-configuration's vmid_step row, but move it 74 mV at ss, 1.71 V, -40 C (CI run of commit 527828d),
-where the follower mirrors need more gate swing before they wake. Three variants were tried on the vmid_hold bench at that corner (signoff sim, 2026-12-20):
-a higher mirror gain with a larger bypass capacitor (about 58 mV), a diode stack that starts the
-mirrors earlier (54 to 58 mV), and class-AB clamps (49.7 mV, but at ff, 85 C the clamps fought
-each other and the quiescent current broke its 1 uA row). None held both rows, so the row stands
-in signoff/pending with its figure, and the first cut keeps the boosted followers.
-
-**Positive taps silent at ss, -40 C.** In the tx bench at ss the PMOS units sent almost nothing:
-the spectral peak fell to 0.3 GHz and the in-band energy to 52%. The current source's single input
-inverter, a W=8 hvt pull-up, lifted pulse_p only to 0.65 V within the 120 ps glitch, into about
-50 fF of NAND input; the NMOS side reached 1.25 V on its largest switch gate. The scs_peak bench
-had not shown it, because its pulses came from kit gates that widen at ss. Its pulses are now
-100 ps wide at every corner, and each input path is three tapered inverters.

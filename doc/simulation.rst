@@ -14,6 +14,10 @@ bench with no change to its result, so we restore the analog default. KLU factor
 equations of the whole circuit about four times faster than the sparse solver. With both, a cal
 run at tt takes about 6 minutes against 18.5.
 
+KLU does not suit every deck. The block benches of the output configuration, which hold eight
+current sources on the line with their bias, took about 40 Newton iterations a time point on KLU
+and 2 on the default sparse solver, so that configuration leaves KLU out.
+
 Sampling grids
 --------------
 

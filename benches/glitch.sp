@@ -57,14 +57,14 @@ xglitch8 vdda 0 vsp t8 low high pulse_p_n8 pulse_n8 glitch_gen
 
 * current-source inputs on every output, copies of the first two inverters of each scs input chain
 .subckt source_input vddtx vss pulse_p_n pulse_n
-xp_a_n p_a pulse_p_n vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xp_a_p p_a pulse_p_n vddtx vddtx sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xp_b_n p_b p_a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp_b_p p_b p_a vddtx vddtx sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn_a_n n_a pulse_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xn_a_p n_a pulse_n vddtx vddtx sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xn_b_n n_b n_a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xn_b_p n_b n_a vddtx vddtx sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp_a_n p_a pulse_p_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xp_a_p p_a pulse_p_n vddtx vddtx sky130_fd_pr__pfet_01v8_hvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xp_b_n p_b p_a vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xp_b_p p_b p_a vddtx vddtx sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xn_a_n n_a pulse_n vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xn_a_p n_a pulse_n vddtx vddtx sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn_b_n n_b n_a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn_b_p n_b n_a vddtx vddtx sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 .ends source_input
 xsource1 vddtx 0 pulse_p_n1 pulse_n1 source_input
 xsource2 vddtx 0 pulse_p_n2 pulse_n2 source_input

@@ -11,26 +11,23 @@
 
 * pulse inputs, three tapered inverters a path
 * A single input inverter with a W=8 hvt pull-up lifted pulse_p only to 0.65 V within a 120 ps
-* glitch at ss, -40 C. Three stages with a fan-out near 3 keep the input near 6 fF and drive the
-* 50 fF of NAND and NOR inputs with edges of about 30 ps. The PMOS that is off between pulses
-* with the supply across it is hvt in every stage.
+* glitch at ss, -40 C. Three stages with a fan-out near 2 keep the input near 5 fF and drive the
+* 50 fF of NAND and NOR inputs. Rise and fall times of each stage stay well under the 100 ps of the
+* narrowest glitch at ss, -40 C. The PMOS that is off between pulses with the supply across it is hvt.
 * pulse_p: pulse_p_n (high between pulses) to p_a (low) to p_b (high) to pulse_p (low)
-xinput_p_a_n p_a pulse_p_n vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xinput_p_a_p p_a pulse_p_n vddtx vddtx sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* the pull-down makes the leading edge, the pull-up is on between pulses
-xinput_p_b_n p_b p_a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xinput_p_b_p p_b p_a vddtx vddtx sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* hvt W=16 lifts the 50 fF of NAND input in about 30 ps at tt
-xinput_p_c_n pulse_p p_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xinput_p_c_p pulse_p p_b vddtx vddtx sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xinput_p_a_n p_a pulse_p_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xinput_p_a_p p_a pulse_p_n vddtx vddtx sky130_fd_pr__pfet_01v8_hvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xinput_p_b_n p_b p_a vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xinput_p_b_p p_b p_a vddtx vddtx sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xinput_p_c_n pulse_p p_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xinput_p_c_p pulse_p p_b vddtx vddtx sky130_fd_pr__pfet_01v8_hvt w=18 l=0.15 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 * pulse_n: pulse_n (low between pulses) to n_a (high) to n_b (low) to pulse_n_b (high)
-xinput_n_a_n n_a pulse_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xinput_n_a_p n_a pulse_n vddtx vddtx sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xinput_n_b_n n_b n_a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xinput_n_b_p n_b n_a vddtx vddtx sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* W=8 pulls the 60 fF of NOR input down in about 25 ps at tt
+xinput_n_a_n n_a pulse_n vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xinput_n_a_p n_a pulse_n vddtx vddtx sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xinput_n_b_n n_b n_a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinput_n_b_p n_b n_a vddtx vddtx sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xinput_n_c_n pulse_n_b n_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xinput_n_c_p pulse_n_b n_b vddtx vddtx sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xinput_n_c_p pulse_n_b n_b vddtx vddtx sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * magnitude bits
 xmag0_n mag0_b mag0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -80,8 +80,17 @@ the spectral peak fell to 0.3 GHz and the in-band energy to 52%. The current sou
 inverter, a W=8 hvt pull-up, lifted pulse_p only to 0.65 V within the 120 ps glitch, into about
 50 fF of NAND input. The NMOS side reached 1.25 V on its largest switch gate. The scs_peak bench
 had not shown it, because its pulses came from kit gates that widen at ss. Its pulses are now
-100 ps wide at every corner, and each input path is three tapered inverters, which give 2.95 mA
-at ss and 3.61 mA at tt on that bench (signoff sim, 2026-12-20).
+100 ps wide at every corner, straight from the sources, and each input path is three inverters.
+The taper took three tries on that bench and the tx bench (2026-12-20):
+
+- Strong leading edges with weak trailing ones stretched the current pulses to 170 to 200 ps. At
+  tt the spectral peak fell to 3.84 GHz with 74% in band, and at ss the NMOS pulses were 198 ps
+  against 114 ps for the PMOS ones, which left one zero crossing in the output.
+- Equal rise and fall at tt with a fan-out near 3 lost the pulse inside the chain at ss, -40 C,
+  where the PMOS lose 35% of their drive and the NMOS 11% (sizing/leakage.py). The first stage
+  shortened 100 ps to 66 ps and the third never switched.
+- A fan-out near 2 with stronger first stages keeps every edge well under 100 ps. The scs_peak deck gives
+  2.70 mA (PMOS) and 4.32 mA (NMOS) at ss and 3.60 and 4.03 mA at tt.
 
 **Leakage in power-down.** The first powerdown run drew 13 uA at ff, 1.89 V, 85 C. Short
 pfet_01v8 devices that sit off with the supply across them in the glitch generators and current

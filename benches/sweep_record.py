@@ -11,7 +11,7 @@ SPARE = 2
 def main(log, table):
     text = Path(log).read_text()
     rows = []
-    for corner, figures in re.findall(r"(?m)^cal (\S+)[^:]*: (.*)$", text):
+    for corner, figures in re.findall(r"(?m)^cal ([^\s:]+)[^:\n]*: (.*)$", text):
         values = dict(re.findall(r"(\w+)=([-+.\deE]+)", figures))
         if "cal_code" not in values:
             sys.exit(f"Error: the sweep log has no cal_code at {corner}: {figures}")

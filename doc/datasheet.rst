@@ -136,7 +136,58 @@ Blocks
 Results
 -------
 
-RESULTS
+Schematic figures from the CI run of commit f24b7a1 on 2026-12-20, taken from the benches that
+had finished when this page was written. The reference pattern is sign +,-,+,-,+,-,+,- and
+magnitude 2,4,6,7,7,6,4,2 on taps 1 to 8, triggered at 2 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 14 14 12
+
+   * - Figure
+     - Limit
+     - tt, 1.8 V, 27 C
+     - ss, 1.71 V, -40 C
+     - ff, 1.89 V, 85 C
+   * - Spectral centre (GHz)
+     - 3.5 to 4.5
+     - 4.15
+     - 0.31 (missed)
+     - not finished
+   * - In-band energy (%)
+     - at least 60
+     - 83.0
+     - 51.3 (missed)
+     - not finished
+   * - Output, peak to peak (mV)
+     - at least 60
+     - 202
+     - 123
+     - not finished
+   * - Mean tap delay (ps)
+     - 117 to 133
+     - 119.0
+     - 122.4
+     - 118.1
+   * - Enable to cal_done (ns)
+     - at most 500
+     - 376
+     - 376
+     - 376
+   * - Supply current at 2 MHz (uA)
+     - at most 55
+     - 31.5
+     -
+     -
+   * - Energy per pulse (pJ)
+     - 20 (stretch)
+     - 28.4
+     -
+     -
+
+The power-down current comes from the powerdown bench at ff, 1.89 V, 85 C. Its figure does not
+include the SAR logic's own leakage, because the logic runs in Icarus through d_cosim, which draws
+no supply current. The plan estimates that leakage at 0.4 uA against the 2 uA limit.
 
 Departures from the plan
 ------------------------

@@ -24,28 +24,29 @@ in the closing note of that review.
      - ref1g enters through one NAND enabled by fast, on the input next to vss, with nothing
        clocked ahead of it
      - tx bench, supply current with ref1g and clk running after cal_done (row supply_current)
-     - RESULT_1
+     - 31.5 uA against 55 uA
    * - 2
      - clocks and the iref clamp draw current in power-down, 12 to 66 uA
      - breaks powerdown_current
      - clk enters the logic through an AND with en, en resets every flop, ref1g is blocked as in 1,
        and the iref diode sits behind a series switch so the pin floats up
      - powerdown bench at ff, 1.89 V, 85 C with clk and ref1g running (row powerdown_current)
-     - RESULT_2
+     - the powerdown runs had not finished when this page was written
    * - 3
      - current-source bias still slewing at cal_done at ss, -40 C, first pulse at 34 to 70% of its
        current
      - breaks the function
      - boosted bias branches during the settle phase, first trigger one clk cycle after cal_done
      - tx bench, output on the first pulse after cal_done against a later one
-     - RESULT_3
+     - first pulse 202.4 mV against 202.8 mV for a later one (123.2 and 122.9 mV at ss)
    * - 4
      - the SAR result lands 0 to 1 LSB long and one LSB is 4.5 to 5 ps at the fast end
      - breaks tap_delay
      - a half unit switched on at the end centres the result, and the range rows hold the DAC
        range with two codes to spare
      - cal bench at every corner, line_range bench, make sweep-corners
-     - RESULT_4
+     - 119.0 ps at code 14 (122.4 ps at ss, code 15, and 118.1 ps at ff, code 11), and
+       116.3 ps at code 16 at ss, 85 C in the sweep (pending)
    * - 5
      - the trig mux and a fast edge sat in the launch path only, so the calibrated tau came out
        near 111 ps
@@ -54,27 +55,28 @@ in the closing note of that review.
        the comparator core deciding on a fixed step stands for the comparator's aperture in the
        launch path
      - gate_skew bench (row launch_strobe_skew) and the cal bench
-     - RESULT_5
+     - +0.08 ps against 16 ps (-5.75 ps at ff), from the strobe sign-off run of 2026-12-20
    * - 6
      - vsp settles with 5 to 9 ns against a 14 ns launch, 3 ps on every tap
      - breaks tap_delay
      - DAC current up to 16 uA, quarter-size starving PMOS in the glitch generators, MSB trial
        loaded at the start of the settle phase
      - dac_settle bench with the whole vsp load (row vsp_tau)
-     - RESULT_6
+     - vsp time constant 2.98 ns against 4 ns (3.08 ns at ss)
    * - 7
      - a pattern that is not DC-free pumps vmid about 65 mV a pulse
      - breaks the function
      - line_bias holds vmid with boosted complementary followers at under 1 uA quiescent
      - taps bench, all taps positive at code 7 for ten pulses (vmid_drift_mv), and the vmid_hold
        bench
-     - RESULT_7
+     - vmid drift 0.3 mV over the tx bench's three pulses, 45.5 mV on the 6 uA step. The taps
+       run had not finished when this page was written
    * - 8
      - each line section adds its delay, so the tap spacing at the antenna is tau minus t_s
      - costs margin
      - rfout at the tap-8 end, switch drains at most 60 fF a node
      - tx bench spacing at rfout, node_capacitance row; the model row is pending
-     - RESULT_8
+     - spacing at rfout 119.5 ps for a tap delay of 119.0 ps, 54.0 fF a node
    * - 9
      - the search ran with the boosted bias and the pulses with the plain one, so a 5 mV
        mismatch between them moves every stage 5 ps after the search
@@ -82,4 +84,9 @@ in the closing note of that review.
      - boost has its own output of the logic and falls two cycles before the first decision,
        the DAC diode carries iref itself, and a unity-gain buffer drives the boosted nodes
      - bias_settle bench over 30 mismatch samples (row bias_handover) and the bias_step bench
-     - RESULT_9
+     - at most 0.43% against 1% over 30 samples, 0.09% without mismatch, overshoot 7.6% and
+       ring 0.6% on the iref step
+
+The results are schematic figures from the CI run of commit f24b7a1 on 2026-12-20, read from the
+post logs and tables of the benches that had finished when this page was written, except where a
+row names another run.

@@ -67,8 +67,8 @@ that the open gate sees a reverse gate voltage and does not leak at ff.
 are now boosted by small mirrors.
 
 **vmid step at ss, -40 C (unmet, pending).** While 6 uA is sunk and sourced after calibration,
-the boosted followers hold vmid within 31 mV at the best corner against the 50 mV of the output
-configuration's vmid_step row, but move it 74 mV at ss, 1.71 V, -40 C (CI run of commit 527828d),
+the boosted followers hold vmid within 29 mV at ff and 45 mV at tt against the 50 mV of the output
+configuration's vmid_step row, but move it 72 mV at ss, 1.71 V, -40 C (CI run of commit f24b7a1),
 where the follower mirrors need more gate swing before they wake. Three variants were tried on
 the vmid_hold bench at that corner (signoff sim, 2026-12-20): a higher mirror gain with a larger bypass capacitor (about 58 mV), a diode stack that starts the
 mirrors earlier (54 to 58 mV), and class-AB clamps (49.7 mV, but at ff, 85 C the clamps fought
@@ -91,6 +91,12 @@ The taper took three tries on that bench and the tx bench (2026-12-20):
   shortened 100 ps to 66 ps and the third never switched.
 - A fan-out near 2 with stronger first stages keeps every edge well under 100 ps. The scs_peak deck gives
   2.70 mA (PMOS) and 4.32 mA (NMOS) at ss and 3.60 and 4.03 mA at tt.
+
+With the third chain the tx bench at tt gives 4.15 GHz, 83.0% in band and 202 mV (CI run of commit
+f24b7a1). At ss both polarities now fire, but the PMOS units still give about 60% of the NMOS
+current, so the alternating pattern leaves charge on the line each pulse (vmid moves 20 mV over
+three pulses), and the spectrum peaks at 0.31 GHz with 51.3% in band. Balancing the two unit
+currents at ss, -40 C is left for the corner work, and both rows stand in signoff/pending.
 
 **Leakage in power-down.** The first powerdown run drew 13 uA at ff, 1.89 V, 85 C. Short
 pfet_01v8 devices that sit off with the supply across them in the glitch generators and current

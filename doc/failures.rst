@@ -117,6 +117,11 @@ point from the very start, against 2 without KLU, for the same netlist. The tx b
 4.5 a point, so the whole-circuit configurations keep KLU and the output configuration uses the
 default sparse solver. scs_peak now runs in about 3 minutes.
 
+**Time limits under full load.** In the CI run of commit f24b7a1 the tx runs at tt and ss took
+59 minutes with eight runs sharing the cores, and the one at ff hit the 60-minute limit and gave no
+figure. Alone, tx takes about 20 minutes. The tx and taps benches now allow 150 minutes, cal and
+powerdown 60.
+
 **Tap crossings interpolated across coarse steps.** The solver's own steps reached 60 to 100 ps on
 the tap ramps, so the interpolated 50% crossings scattered stage delays from 102 to 125 ps in one
 run. A grid of breakpoints every 10 ps while the taps fire gives 119 to 122 ps in the same run.

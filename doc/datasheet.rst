@@ -153,17 +153,17 @@ magnitude 2,4,6,7,7,6,4,2 on taps 1 to 8, triggered at 2 MHz.
      - 3.5 to 4.5
      - 4.15
      - 0.31 (missed)
-     - not finished
+     - timed out
    * - In-band energy (%)
      - at least 60
      - 83.0
      - 51.3 (missed)
-     - not finished
+     - timed out
    * - Output, peak to peak (mV)
      - at least 60
      - 202
      - 123
-     - not finished
+     - timed out
    * - Mean tap delay (ps)
      - 117 to 133
      - 119.0

@@ -26,21 +26,22 @@ delays equal one period of the 1 GHz reference.
 Schematic figures on the kit's transistor models, from the CI run of commit f24b7a1 on 2026-12-20
 (`bash .ci/run` on a clean clone). The rows of the output and delay configurations come from their
 spec/table.md. The pudpulser run was still going when this page was written, so its figures are
-read from the post logs of the tx and cal benches that had finished. The powerdown, taps and
-mismatch runs had not finished, and their rows have no figure here yet.
+read from the post logs of the tx and cal benches that had finished. The tx run at ff hit its time
+limit under full load (now raised), and the powerdown, taps and mismatch runs had not finished, so
+those rows have no figure here yet.
 
 | Row | Limit | tt, 1.8 V, 27 C | ss, 1.71 V, -40 C | ff, 1.89 V, 85 C | Status |
 |---|---|---|---|---|---|
-| Spectral centre of the pulse | 3.5 to 4.5 GHz | 4.15 | 0.31 | not finished | met at tt, missed at ss (pending) |
-| In-band energy, 3.1 to 4.8 GHz | at least 60% | 83.0 | 51.3 | not finished | met at tt, missed at ss (pending) |
-| Output into 50 ohm, peak to peak, smaller of first and later pulse | at least 60 mV | 202 | 123 | not finished | met at tt and ss |
+| Spectral centre of the pulse | 3.5 to 4.5 GHz | 4.15 | 0.31 | timed out | met at tt, missed at ss (pending) |
+| In-band energy, 3.1 to 4.8 GHz | at least 60% | 83.0 | 51.3 | timed out | met at tt, missed at ss (pending) |
+| Output into 50 ohm, peak to peak, smaller of first and later pulse | at least 60 mV | 202 | 123 | timed out | met at tt and ss |
 | Mean tap delay after calibration | 117 to 133 ps | 119.0 | 122.4 | 118.1 | met, schematic |
 | Enable to calibrated | at most 500 ns | 376 | 376 | 376 | met |
 | Supply current at 2 MHz, iref included | at most 55 uA | 31.5 | | | met at tt |
 | Energy per pulse at 2 MHz (stretch) | at most 20 pJ | 28.4 | | | missed, stretch |
 | Calibrated code | | 14 | 15 | 11 | |
-| Tap spacing at rfout | | 119.5 ps | 116.8 ps | not finished | |
-| vmid drift over three pulses | | 0.3 mV | -19.8 mV | not finished | |
+| Tap spacing at rfout | | 119.5 ps | 116.8 ps | timed out | |
+| vmid drift over three pulses | | 0.3 mV | -19.8 mV | timed out | |
 | Peak current of one source at code 7, weaker polarity | at least 3 mA at tt, 2.5 mA at every corner | 3.60 | 2.70 | 3.60 | met |
 | vmid step at 6 uA after calibration | at most 50 mV | 45.5 | 72.1 | 29.1 | missed at ss (pending) |
 | vsp time constant | at most 4 ns | 2.98 | 3.08 | 3.00 | met |

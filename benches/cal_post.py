@@ -7,6 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from meas import MeasurementError, crossing, logic_word, read_wrdata
+import pacing
 
 CODE = ["v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
 
@@ -20,6 +21,7 @@ def main():
     trigger = crossing(waves["v(trig)"], half, +1)
     if trigger < done:
         raise MeasurementError(f"the trigger at {trigger * 1e9:.1f} ns came before cal_done at {done * 1e9:.1f} ns")
+    pacing.check(waves["v(cal_done)"], pacing.calibration_windows() + pacing.pulse_windows([trigger])[:1])
     taps = [crossing(waves[f"v(xdut.t{k})"], half, +1, after=trigger) for k in range(1, 9)]
     figures = {
         "mean_tap_delay_ps": 1e12 * (taps[7] - taps[0]) / 7,

@@ -17,3 +17,29 @@ ireference gate 0 2u
 xdiode gate gate vbench vbench sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmirror out gate vbench vbench sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends reference
+
+* Bench clock with tanh-shaped edges, 10 to 90% in 'edge', first rising mid-point at 'first', and
+* 'cycles' periods from a quarter period before it. A pulse source's corners are breakpoints, and
+* after each the solver restarts from a step of a few ps, four times a nanosecond for ref1g; this
+* source has none. Run at 10 ps steps, both sources give the same calibration to 0.01 ps
+* (Design failures, calibration decided by the time step).
+.subckt clock out params: period=1n first=2.025n cycles=1e9 edge=50p
+bclock out 0 v = (time < {first - period/4} || time > {first + (cycles - 0.25)*period}) ? 0 :
++ {vdd/2} * (1 + tanh({1.0986*period/(3.14159265*edge)} * sin({6.283185307/period} * (time - {first}))))
+.ends clock
+
+* Time-step pacing: a chirped sine on 100 pF, connected to nothing else. Its frequency rises from
+* nil to 0.135 / step over 'ramp' around 'start' and falls back around start + length, so ngspice's
+* truncation-error control holds the step near 'step' inside the window (three quarters of it with
+* gear, as the configuration sets it) and leaves it free elsewhere. The window costs about
+* length / step time points (a third more with gear)
+* whatever the ramp. The chirp lets the step shrink gradually: a sine switched on at full frequency
+* can alias against a coarse step and go unseen, so the ramp should be several times the deck's
+* largest step. The phase is the integral of the frequency, written with
+* log(cosh(x)) = |x| + log(1 + exp(-2|x|)) - log(2).
+.subckt pacer vss params: start=0 length=4n step=10p ramp=1n
+bpace pace vss v = sin({3.14159265*0.135/step*ramp} *
++ ((abs((time - {start})/{ramp}) + ln(1 + exp(-2*abs((time - {start})/{ramp}))))
++ - (abs((time - {start} - {length})/{ramp}) + ln(1 + exp(-2*abs((time - {start} - {length})/{ramp}))))))
+cpace pace vss 100p
+.ends pacer

@@ -21,9 +21,9 @@ vbench vbench 0 {vdd}
 xpackage_a rail_a vdda package
 xpackage_tx rail_tx vddtx package
 
-* clocks and trigger running, enable low
-vref1g ref1g_src 0 pulse(0 {vdd} 2n 50p 50p 450p 1n)
-vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p 15.95n 32n)
+* clocks (harness clock, 50 ps edges) and trigger running, enable low
+xref1g ref1g_src clock period=1n first=2.025n
+xclk clk_src clock period=32n first=2.025n
 vtrig trig_src 0 pulse(0 {vdd} 20n 50p 50p 10n 100n)
 vhigh high_src 0 {vdd}
 vlow low_src 0 0

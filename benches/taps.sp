@@ -23,10 +23,10 @@ vbench vbench 0 {vdd}
 xpackage_a rail_a vdda package
 xpackage_tx rail_tx vddtx package
 
-* clocks aligned on their rising edges, enable, trigger train
+* clocks aligned on their rising edges (harness clock, 50 ps edges), enable, trigger train
 * Both clocks stop once calibration is over, so the 2 MHz train runs at the solver's own steps.
-vref1g ref1g_src 0 pulse(0 {vdd} 2n 50p 50p 450p 1n 500)
-vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p 15.95n 32n 16)
+xref1g ref1g_src clock period=1n first=2.025n cycles=500
+xclk clk_src clock period=32n first=2.025n cycles=16
 ven en_src 0 pwl(0 0 {t_en} 0 {t_en+50p} {vdd})
 vtrig trig_src 0 pwl(0 0
 + {t_trig1} 0 {t_trig1+50p} {vdd} {t_trig1+10n} {vdd} {t_trig1+10.05n} 0
@@ -61,24 +61,22 @@ xdrive_mag4b mag4b_src mag4b vbench drive
 xdrive_mag4c mag4c_src mag4c vbench drive
 xdrive_others others_src others vbench drive
 
-* sampling grids: breakpoints every 10 ps while each measured pulse leaves the line, since the
-* solver's own steps reach 30 ps there and would cut the peaks
-vgrid0 grid0 0 pulse(0 1m {t_trig1+0n+0.2n} 9.99p 10p 10f 20p 140)
-rgrid0 grid0 0 1k
-vgrid1 grid1 0 pulse(0 1m {t_trig1+100n+0.2n} 9.99p 10p 10f 20p 140)
-rgrid1 grid1 0 1k
-vgrid2 grid2 0 pulse(0 1m {t_trig1+200n+0.2n} 9.99p 10p 10f 20p 140)
-rgrid2 grid2 0 1k
-vgrid3 grid3 0 pulse(0 1m {t_trig1+300n+0.2n} 9.99p 10p 10f 20p 140)
-rgrid3 grid3 0 1k
-vgrid4 grid4 0 pulse(0 1m {t_trig1+400n+0.2n} 9.99p 10p 10f 20p 140)
-rgrid4 grid4 0 1k
-vgrid5 grid5 0 pulse(0 1m {t_trig1+500n+0.2n} 9.99p 10p 10f 20p 140)
-rgrid5 grid5 0 1k
-vgrid6 grid6 0 pulse(0 1m {t_trig1+600n+0.2n} 9.99p 10p 10f 20p 140)
-rgrid6 grid6 0 1k
-vgrid7 grid7 0 pulse(0 1m {t_trig1+5200n+0.2n} 9.99p 10p 10f 20p 140)
-rgrid7 grid7 0 1k
+* time-step pacing (harness pacer) over the five calibration steps: each launches the line 3 to 5 ns
+* after a falling clk edge, from 210 to 338 ns, and strobes it one ref1g period later
+xpace_step1 0 pacer start=212.025n length=5n ramp=2n
+xpace_step2 0 pacer start=244.025n length=5n ramp=2n
+xpace_step3 0 pacer start=276.025n length=5n ramp=2n
+xpace_step4 0 pacer start=308.025n length=5n ramp=2n
+xpace_step5 0 pacer start=340.025n length=5n ramp=2n
+* and over each pulse that is measured, with ramps long against the 1 ns largest step of this deck
+xpace_code1 0 pacer start={t_trig1+0n-4n} length=10n ramp=5n
+xpace_code2 0 pacer start={t_trig1+100n-4n} length=10n ramp=5n
+xpace_code3 0 pacer start={t_trig1+200n-4n} length=10n ramp=5n
+xpace_code4 0 pacer start={t_trig1+300n-4n} length=10n ramp=5n
+xpace_code5 0 pacer start={t_trig1+400n-4n} length=10n ramp=5n
+xpace_code6 0 pacer start={t_trig1+500n-4n} length=10n ramp=5n
+xpace_code7 0 pacer start={t_trig1+600n-4n} length=10n ramp=5n
+xpace_train 0 pacer start={t_trig1+5200n-4n} length=10n ramp=5n
 
 * reference current
 xreference iref vbench reference

@@ -8,6 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from meas import MeasurementError, crossing, largest, peak_to_peak, read_wrdata
+import pacing
 
 CODES = 7
 TRAIN = 10
@@ -23,6 +24,7 @@ def main():
     if triggers[0] < done:
         raise MeasurementError(f"the first trigger at {triggers[0] * 1e9:.1f} ns came before cal_done at {done * 1e9:.1f} ns")
     rfout, vmid = waves["v(rfout)"], waves["v(xdut.vmid)"]
+    pacing.check(rfout, pacing.calibration_windows() + pacing.pulse_windows(triggers[:CODES] + triggers[-1:]))
 
     # codes 1 to 7 on one tap
     levels = [peak_to_peak(rfout, start, start + WINDOW) for start in triggers[:CODES]]

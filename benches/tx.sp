@@ -23,9 +23,9 @@ vbench vbench 0 {vdd}
 xpackage_a rail_a vdda package
 xpackage_tx rail_tx vddtx package
 
-* clocks aligned on their rising edges, enable, trigger
-vref1g ref1g_src 0 pulse(0 {vdd} 2n 50p 50p 450p 1n)
-vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p 15.95n 32n)
+* clocks aligned on their rising edges (harness clock, 50 ps edges), enable, trigger
+xref1g ref1g_src clock period=1n first=2.025n
+xclk clk_src clock period=32n first=2.025n
 ven en_src 0 pwl(0 0 {t_en} 0 {t_en+50p} {vdd})
 vtrig trig_src 0 pwl(0 0 {t_trig1} 0 {t_trig1+50p} {vdd} {t_trig1+10n} {vdd} {t_trig1+10.05n} 0
 + {t_trig1+period} 0 {t_trig1+period+50p} {vdd} {t_trig1+period+10n} {vdd} {t_trig1+period+10.05n} 0
@@ -39,12 +39,16 @@ xdrive_trig trig_src trig vbench drive
 xdrive_high high_src high vbench drive
 xdrive_low low_src low vbench drive
 
-* sampling grid: breakpoints every 10 ps while the taps and the pulse are measured, since the
-* solver's own steps reach 60 ps on the tap ramps and the crossings would be interpolated across them
-vgrid_first grid_first 0 pulse(0 1m {t_trig1+0.2n} 9.99p 10p 10f 20p 140)
-rgrid_first grid_first 0 1k
-vgrid_second grid_second 0 pulse(0 1m {t_trig1+period+0.2n} 9.99p 10p 10f 20p 140)
-rgrid_second grid_second 0 1k
+* time-step pacing (harness pacer) over the five calibration steps: each launches the line 3 to 5 ns
+* after a falling clk edge, from 210 to 338 ns, and strobes it one ref1g period later
+xpace_step1 0 pacer start=212.025n length=5n
+xpace_step2 0 pacer start=244.025n length=5n
+xpace_step3 0 pacer start=276.025n length=5n
+xpace_step4 0 pacer start=308.025n length=5n
+xpace_step5 0 pacer start=340.025n length=5n
+* and over the two pulses that are measured
+xpace_first 0 pacer start={t_trig1} length=4n
+xpace_second 0 pacer start={t_trig1+period} length=4n
 
 
 * reference current, metered

@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from meas import (MeasurementError, carrier_spacing, crossing, inband_fraction, logic_word, mean_current, peak_to_peak,
                   pulse_window, read_wrdata, smallest, spectral_peak)
+import pacing
 
 CODE = ["v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
 PERIOD = 500e-9
@@ -23,6 +24,7 @@ def main():
     if triggers[0] < done:
         raise MeasurementError(f"the first trigger at {triggers[0] * 1e9:.1f} ns came before cal_done at {done * 1e9:.1f} ns")
     rfout = waves["v(rfout)"]
+    pacing.check(rfout, pacing.calibration_windows() + pacing.pulse_windows(triggers[:2]))
 
     # output on the first pulse after cal_done and on a later one
     first, later = (peak_to_peak(rfout, start, start + WINDOW) for start in triggers[:2])

@@ -125,4 +125,35 @@ powerdown 60.
 **Tap crossings interpolated across coarse steps.** The solver's own steps reached 60 to 100 ps on
 the tap ramps, so the interpolated 50% crossings scattered stage delays from 102 to 125 ps in one
 run. A grid of breakpoints every 10 ps while the taps fire gives 119 to 122 ps in the same run.
+That grid was later replaced by the pacer of the next entry: its 10 fs pulses each forced the
+solver down to femtosecond steps, about 24 time points for every 10 ps of grid.
+
+**Calibration decided by the time step.** The cal bench at tt gave code 14 and a mean tap delay
+of 119.0 ps in the CI run of commit f24b7a1. Hand runs of the deck that ``signoff sim`` wrote, at
+tt on 2026-12-20, showed that the code came from the solver's step, not from the circuit:
+
+- clock sources with smooth 50 ps edges in place of pulse sources: code 11, 128.8 ps;
+- the same with trtol 3: code 15, 116.3 ps; with trtol 1: code 13, 122.1 ps;
+- every step held to 10 ps, with either kind of clock source: code 12, 125.27 ps.
+
+The last is the design's 125 ps and agrees with the gate_skew bench (+0.08 ps at tt), which runs
+at 5 ps steps. Between two coarse runs the launch edge through the replica moved 97 ps while the
+reset edges agreed within 0.5 ps, so the error sits in the regeneration of the launch replica and
+the comparator, which the truncation-error control does not bound; a tighter trtol did not cure
+it. Fix, in two parts:
+
+- A harness pacer, a chirped sine on a capacitor that touches nothing else, holds the step near
+  10 ps over each calibration step's launch and strobe and over each measured pulse, and the
+  clocks come from sources without breakpoints. With the trapezoidal rule and a largest step of
+  100 ps this gave code 12 and 125.27 ps. At 200 and 300 ps it gave codes 17 and 15, but there the
+  chirp, switched on within 300 ps, had aliased against the coarse step in most windows and gone
+  unseen (mean steps of 21 to 109 ps inside them); at 100 ps it had failed in the first window.
+  The ramp is now 1 ns or more, and each post script fails a run whose step inside a window
+  exceeds 20 ps.
+- Gear integration, whose stricter error estimate caught the chirp in every window. The paced
+  deck gives code 12 and 125.28 ps at a largest step of 100 ps and 125.29 ps at 300 ps, in 8,576 and 7,717 time points, against 13,675 for the wrong result and
+  44,348 for 10 ps steps throughout.
+
+Every figure of earlier runs that follows the calibrated code is superseded by the CI run that the
+README names.
 

@@ -83,3 +83,13 @@ def logic_word(waves, names, time, threshold):
             raise MeasurementError(f"{name} is at {level:.3g} V at {time:.4g} s, neither high nor low")
         word = 2 * word + (level > threshold)
     return word
+
+
+def largest_step(wave, start, stop):
+    """Largest solver step inside [start, stop]: the benches pace the solver there and check that it held."""
+    if not wave.covers(start, stop):
+        raise MeasurementError(f"{wave.name or 'waveform'}: the window {start:.4g} to {stop:.4g} s lies outside the record")
+    inside = wave.time[(wave.time >= start) & (wave.time <= stop)]
+    if len(inside) < 2:
+        raise MeasurementError(f"{wave.name or 'waveform'}: fewer than two time points between {start:.4g} and {stop:.4g} s")
+    return float(np.diff(inside).max())

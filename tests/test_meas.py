@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from meas import (MeasurementError, Waveform, carrier_spacing, crossing, edges, inband_fraction, largest, logic_word, mean_current, peak_to_peak,
+from meas import (MeasurementError, Waveform, carrier_spacing, crossing, edges, inband_fraction, largest, largest_step, logic_word, mean_current, peak_to_peak,
                   pulse_window, read_wrdata, smallest, spectral_peak)
 
 CASES = Path(__file__).parent / "cases"
@@ -193,3 +193,23 @@ def test_logic_word_between_levels_fails():
     time = np.array([0.0, 1.0])
     with pytest.raises(MeasurementError, match="neither"):
         logic_word({"b0": Waveform(time, np.full(2, 0.85))}, ["b0"], 0.5, 0.9)
+
+
+def test_largest_step_finds_the_coarse_gap():
+    # a 100 ps step, twenty 10 ps steps, a 110 ps gap and two more 10 ps steps
+    time = np.concatenate([[0.0], 100e-12 + 10e-12 * np.arange(20), [400e-12, 410e-12, 420e-12]])
+    wave = Waveform(time, np.zeros_like(time), "paced")
+    assert largest_step(wave, 100e-12, 290e-12) == pytest.approx(10e-12)
+    assert largest_step(wave, 100e-12, 420e-12) == pytest.approx(110e-12)
+
+
+def test_largest_step_outside_the_record_fails():
+    wave = Waveform([0.0, 1e-9], [0.0, 0.0], "short")
+    with pytest.raises(MeasurementError):
+        largest_step(wave, 0.5e-9, 2e-9)
+
+
+def test_largest_step_of_an_empty_window_fails():
+    wave = Waveform([0.0, 1e-9], [0.0, 0.0], "coarse")
+    with pytest.raises(MeasurementError):
+        largest_step(wave, 0.2e-9, 0.4e-9)

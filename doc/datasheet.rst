@@ -136,9 +136,9 @@ Blocks
 Results
 -------
 
-Schematic figures from the CI run of commit f24b7a1 on 2026-12-20, taken from the benches that
-had finished when this page was written. The reference pattern is sign +,-,+,-,+,-,+,- and
-magnitude 2,4,6,7,7,6,4,2 on taps 1 to 8, triggered at 2 MHz.
+Schematic figures from the CI run of commit 34a2d3b on 2026-12-20 (tables and post logs of
+``signoff run``). The reference pattern is sign +,-,+,-,+,-,+,- and magnitude 2,4,6,7,7,6,4,2 on
+taps 1 to 8, triggered at 2 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -151,24 +151,24 @@ magnitude 2,4,6,7,7,6,4,2 on taps 1 to 8, triggered at 2 MHz.
      - ff, 1.89 V, 85 C
    * - Spectral centre (GHz)
      - 3.5 to 4.5
-     - 4.15
-     - 0.31 (missed)
-     - timed out
+     - 3.94
+     - 0.30 (missed)
+     - 4.12
    * - In-band energy (%)
      - at least 60
-     - 83.0
-     - 51.3 (missed)
-     - timed out
+     - 87.9
+     - 52.6 (missed)
+     - 84.1
    * - Output, peak to peak (mV)
      - at least 60
-     - 202
-     - 123
-     - timed out
+     - 194
+     - 122
+     - 169
    * - Mean tap delay (ps)
      - 117 to 133
-     - 119.0
-     - 122.4
-     - 118.1
+     - 125.2
+     - 125.1
+     - 121.8
    * - Enable to cal_done (ns)
      - at most 500
      - 376
@@ -176,12 +176,17 @@ magnitude 2,4,6,7,7,6,4,2 on taps 1 to 8, triggered at 2 MHz.
      - 376
    * - Supply current at 2 MHz (uA)
      - at most 55
-     - 31.5
+     - 32.0
      -
      -
+   * - Power-down current (uA)
+     - at most 2
+     -
+     -
+     - 0.89
    * - Energy per pulse (pJ)
      - 20 (stretch)
-     - 28.4
+     - 28.8
      -
      -
 

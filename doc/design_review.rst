@@ -31,22 +31,23 @@ in the closing note of that review.
      - clk enters the logic through an AND with en, en resets every flop, ref1g is blocked as in 1,
        and the iref diode sits behind a series switch so the pin floats up
      - powerdown bench at ff, 1.89 V, 85 C with clk and ref1g running (row powerdown_current)
-     - the powerdown runs had not finished when this page was written
+     - 0.89 uA against 2 uA at ff, 1.89 V, 85 C
    * - 3
      - current-source bias still slewing at cal_done at ss, -40 C, first pulse at 34 to 70% of its
        current
      - breaks the function
      - boosted bias branches during the settle phase, first trigger one clk cycle after cal_done
      - tx bench, output on the first pulse after cal_done against a later one
-     - first pulse 202.4 mV against 202.8 mV for a later one (123.2 and 122.9 mV at ss)
+     - first pulse 194.1 mV against 194.2 mV for a later one (122.8 and 122.5 mV at ss, 169.3 and
+       169.6 mV at ff)
    * - 4
      - the SAR result lands 0 to 1 LSB long and one LSB is 4.5 to 5 ps at the fast end
      - breaks tap_delay
      - a half unit switched on at the end centres the result, and the range rows hold the DAC
        range with two codes to spare
      - cal bench at every corner, line_range bench, make sweep-corners
-     - 119.0 ps at code 14 (122.4 ps at ss, code 15, and 118.1 ps at ff, code 11), and
-       116.3 ps at code 16 at ss, 85 C in the sweep (pending)
+     - 125.2 ps at code 12 (125.1 ps at ss, code 14, and 121.8 ps at ff, code 10); in the sweep
+       124.1 ps at code 13 at ss, 85 C and 123.5 ps at code 15 at ff, -40 C
    * - 5
      - the trig mux and a fast edge sat in the launch path only, so the calibrated tau came out
        near 111 ps
@@ -69,14 +70,14 @@ in the closing note of that review.
      - line_bias holds vmid with boosted complementary followers at under 1 uA quiescent
      - taps bench, all taps positive at code 7 for ten pulses (vmid_drift_mv), and the vmid_hold
        bench
-     - vmid drift 0.3 mV over the tx bench's three pulses, 45.5 mV on the 6 uA step. The taps
-       run had not finished when this page was written
+     - vmid drift 0.5 mV over the tx bench's three pulses, 45.5 mV on the 6 uA step, and
+       3.9 mV over ten pulses with every tap at +7 (taps bench)
    * - 8
      - each line section adds its delay, so the tap spacing at the antenna is tau minus t_s
      - costs margin
      - rfout at the tap-8 end, switch drains at most 60 fF a node
      - tx bench spacing at rfout, node_capacitance row; the model row is pending
-     - spacing at rfout 119.5 ps for a tap delay of 119.0 ps, 54.0 fF a node
+     - spacing at rfout 125.4 ps for a tap delay of 125.2 ps, 56.6 fF a node at most
    * - 9
      - the search ran with the boosted bias and the pulses with the plain one, so a 5 mV
        mismatch between them moves every stage 5 ps after the search
@@ -87,6 +88,6 @@ in the closing note of that review.
      - at most 0.43% against 1% over 30 samples, 0.09% without mismatch, overshoot 7.6% and
        ring 0.6% on the iref step
 
-The results are schematic figures from the CI run of commit f24b7a1 on 2026-12-20, read from the
-post logs and tables of the benches that had finished when this page was written, except where a
-row names another run.
+The results are schematic figures from the CI run of commit 34a2d3b on 2026-12-20, read from its
+tables and post logs, except where a row names another run; the sweep figures are from
+``make sweep-corners`` of the same day (doc/sweep_corners.rst).

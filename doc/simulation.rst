@@ -9,27 +9,44 @@ Solver settings
 
 The configurations in ``signoff/`` set ``.option klu`` and ``set xtrtol=7``. ngspice lowers the
 truncation tolerance trtol from 7 to 1 for the whole circuit as soon as an XSPICE device is
-present, and the SAR logic runs through XSPICE's d_cosim. That doubled the time points of the cal
-bench with no change to its result, so we restore the analog default. KLU factors the 8,500
-equations of the whole circuit about four times faster than the sparse solver. With both, a cal
-run at tt takes about 6 minutes against 18.5.
+present, and the SAR logic runs through XSPICE's d_cosim; the analog default is restored because
+the time points that trtol 1 adds fall where they do not help (below). KLU factors the 9,000
+equations of the whole circuit about four times faster than the sparse solver.
 
 KLU does not suit every deck. The block benches of the output configuration, which hold eight
 current sources on the line with their bias, took about 40 Newton iterations a time point on KLU
 and 2 on the default sparse solver, so that configuration leaves KLU out.
 
-Sampling grids
---------------
+The whole-circuit configuration also integrates with gear. Under the trapezoidal rule the
+calibrated code followed the solver's step (Design failures, calibration decided by the time
+step): at tt the cal deck gave codes 11, 13, 14 and 15 under different step controls, and 12, with
+a mean tap delay of 125.27 ps, when every step was held to 10 ps. The gate_skew bench, run at 5 ps
+steps, puts the launch and the strobe within 0.1 ps of each other, which is what code 12 means.
 
-The solver's own steps reach 60 to 100 ps on the tap ramps, which is too coarse to interpolate a
-50% crossing to better than a few ps. Where a bench measures tap crossings or the output pulse it
-adds a pulse source on an unconnected node whose corners fall every 10 ps (a sampling grid), so
-that the solver lands a time point there. The grid covers 0.2 to 2 ns after the trigger in the
-cal bench and 0.2 to 3 ns after the first two triggers in the tx bench. The same cal run gave
-stage delays scattered from 102 to 125 ps without the grid and 119 to 122 ps with it.
+Time-step pacing and clocks
+---------------------------
 
-We also tried grids around every strobe of the search. They did not change the calibrated code at
-tt and cost 4.5 minutes a run, so the benches do not use them.
+The errors sit in the regeneration of the launch replica and the comparator, which ngspice's
+truncation-error estimate does not bound, so the whole-circuit decks pace the solver where those
+latches decide and where a pulse is measured. The harness ``pacer`` is a chirped sine on 100 pF
+that touches nothing else: its frequency rises from nil to a value that makes the solver take
+about 7.5 ps steps under gear, holds over the window and falls back, so the window costs about a
+time point every 7.5 ps and the rest of the run is left alone. The chirp's ramp is 1 ns or more,
+several times the deck's largest step, because a sine switched on at full frequency aliased
+against 100 to 300 ps steps and went unseen. The windows are 2 to 7 ns after the falling clk edge
+of each of the five calibration steps, and the first 4 ns of each measured pulse; each post script
+(through ``benches/pacing.py``) fails a run whose step inside a window exceeds 20 ps, so a run
+whose pacing failed gives no figure.
+
+The clocks ref1g and clk come from the harness ``clock``, a tanh-shaped source with 50 ps edges
+(10 to 90%) and no breakpoints. A pulse source's four corners a period are breakpoints, and after
+each the solver restarts from a step of a few ps; for ref1g that was about 11 time points a
+nanosecond for nothing. With both changes the cal deck at tt takes about 8,600 time points where
+it took 13,700, and gives the same code as 10 ps steps throughout (44,000 points).
+
+Before this the decks had sampling grids, pulse sources whose 10 fs pulses every 20 ps made the
+solver land a point there. Each such pulse also made it restart from femtosecond steps, about 24
+time points for every 10 ps of grid, and the grids did not bound the latch errors.
 
 Wire loads and junctions
 ------------------------

@@ -23,31 +23,41 @@ delays equal one period of the 1 GHz reference.
 
 ## Results
 
-Schematic figures on the kit's transistor models, from the CI run of commit f24b7a1 on 2026-12-20
-(`bash .ci/run` on a clean clone). The rows of the output and delay configurations come from their
-spec/table.md. The pudpulser run was still going when this page was written, so its figures are
-read from the post logs of the tx and cal benches that had finished. The tx run at ff hit its time
-limit under full load (now raised), and the powerdown, taps and mismatch runs had not finished, so
-those rows have no figure here yet.
+Schematic figures on the kit's transistor models, from the CI run of commit 34a2d3b on 2026-12-20
+(`bash .ci/run` on a clean clone with ../shared beside it): the rows of the delay and output
+configurations from their spec/table.md, and those of the whole transmitter from its spec/table.md and post logs.
 
 | Row | Limit | tt, 1.8 V, 27 C | ss, 1.71 V, -40 C | ff, 1.89 V, 85 C | Status |
 |---|---|---|---|---|---|
-| Spectral centre of the pulse | 3.5 to 4.5 GHz | 4.15 | 0.31 | timed out | met at tt, missed at ss (pending) |
-| In-band energy, 3.1 to 4.8 GHz | at least 60% | 83.0 | 51.3 | timed out | met at tt, missed at ss (pending) |
-| Output into 50 ohm, peak to peak, smaller of first and later pulse | at least 60 mV | 202 | 123 | timed out | met at tt and ss |
-| Mean tap delay after calibration | 117 to 133 ps | 119.0 | 122.4 | 118.1 | met, schematic |
+| Spectral centre of the pulse | 3.5 to 4.5 GHz | 3.94 | 0.30 | 4.12 | met at tt and ff, missed at ss (pending) |
+| In-band energy, 3.1 to 4.8 GHz | at least 60% | 87.9 | 52.6 | 84.1 | met at tt and ff, missed at ss (pending) |
+| Output into 50 ohm, peak to peak, smaller of first and later pulse | at least 60 mV | 194 | 122 | 169 | met |
+| Mean tap delay after calibration | 117 to 133 ps | 125.2 | 125.1 | 121.8 | met |
+| Stage delay sigma, 30 mismatch samples at tt | at most 6 ps | 4.49 | | | met |
 | Enable to calibrated | at most 500 ns | 376 | 376 | 376 | met |
-| Supply current at 2 MHz, iref included | at most 55 uA | 31.5 | | | met at tt |
-| Energy per pulse at 2 MHz (stretch) | at most 20 pJ | 28.4 | | | missed, stretch |
-| Calibrated code | | 14 | 15 | 11 | |
-| Tap spacing at rfout | | 119.5 ps | 116.8 ps | timed out | |
-| vmid drift over three pulses | | 0.3 mV | -19.8 mV | timed out | |
+| Supply current at 2 MHz, iref included | at most 55 uA | 32.0 | | | met |
+| Power-down current, clocks running | at most 2 uA | | | 0.89 | met (the row is set at ff) |
+| Energy per pulse at 2 MHz (stretch) | at most 20 pJ | 28.8 | | | missed, stretch |
+| Magnitude span of one tap, codes 1 to 7 (stretch) | at least 14 dB | 16.1 | | | met, stretch |
+| Magnitude steps that fall, codes 1 to 7 (stretch) | none | 0 | | | met, stretch |
+| Calibrated code | | 12 | 14 | 10 | |
+| Tap spacing at rfout | | 125.4 ps | 119.9 ps | 120.4 ps | |
+| vmid drift over the tx bench's three pulses | | 0.5 mV | -19.7 mV | -10.8 mV | |
+| vmid drift, all taps at +7 for ten pulses (taps bench) | | 3.9 mV | | | |
 | Peak current of one source at code 7, weaker polarity | at least 3 mA at tt, 2.5 mA at every corner | 3.60 | 2.70 | 3.60 | met |
 | vmid step at 6 uA after calibration | at most 50 mV | 45.5 | 72.1 | 29.1 | missed at ss (pending) |
 | vsp time constant | at most 4 ns | 2.98 | 3.08 | 3.00 | met |
 | DAC unit current at every launch, 30 mismatch samples | within 1% | 0.43% worst | | | met |
 
-The table of every row is written to build/signoff/NAME/spec/table.md by each run.
+Earlier runs put the tap delay at 119.0 ps with code 14 at tt. That figure, and every one that
+follows the calibrated code, came from the solver's time step and not from the circuit; the design
+failures notes (calibration decided by the time step) tell how it was found and mended. The table
+of every row is written to build/signoff/NAME/spec/table.md by each run.
+
+That CI run passed (delay and strobe SIGNOFF PASS, output and pudpulser SIGNOFF OPEN with every
+unmet row pending) but `make check` took 7,329 s on eight cores, far over the 30 minutes aimed at;
+the 33 cal runs of the pudpulser configuration are most of it. doc/bench_times.rst gives every
+run's time.
 
 ![Output pulse at rfout and its spectrum, tt, schematic](doc/pulse_tt.png)
 

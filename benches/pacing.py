@@ -1,6 +1,6 @@
 """Where the whole-circuit decks pace the solver (the harness pacer), and the check that it held.
 
-The decks hold the step near 10 ps over each calibration step's launch and strobe and over each
+The decks hold the step near 7.5 ps (gear) over each calibration step's launch and strobe and over each
 measured pulse; coarser steps there change the calibrated code (Design failures, calibration
 decided by the time step). A post script calls check() so that a run whose pacing failed gives no
 figure at all.

@@ -86,10 +86,10 @@ def logic_word(waves, names, time, threshold):
 
 
 def largest_step(wave, start, stop):
-    """Largest solver step inside [start, stop]: the benches pace the solver there and check that it held."""
-    if not wave.covers(start, stop):
+    """Largest solver step that covers any part of [start, stop], the steps across its ends included:
+    the benches pace the solver there and check that it held."""
+    if not wave.covers(start, stop) or stop <= start:
         raise MeasurementError(f"{wave.name or 'waveform'}: the window {start:.4g} to {stop:.4g} s lies outside the record")
-    inside = wave.time[(wave.time >= start) & (wave.time <= stop)]
-    if len(inside) < 2:
-        raise MeasurementError(f"{wave.name or 'waveform'}: fewer than two time points between {start:.4g} and {stop:.4g} s")
-    return float(np.diff(inside).max())
+    first = max(int(np.searchsorted(wave.time, start, "right")) - 1, 0)
+    last = min(int(np.searchsorted(wave.time, stop, "left")), len(wave.time) - 1)
+    return float(np.diff(wave.time[first:last + 1]).max())

@@ -209,7 +209,10 @@ def test_largest_step_outside_the_record_fails():
         largest_step(wave, 0.5e-9, 2e-9)
 
 
-def test_largest_step_of_an_empty_window_fails():
-    wave = Waveform([0.0, 1e-9], [0.0, 0.0], "coarse")
-    with pytest.raises(MeasurementError):
-        largest_step(wave, 0.2e-9, 0.4e-9)
+def test_largest_step_counts_a_step_across_the_window():
+    # one 1 ns step spans the whole window, and 100 ps steps after it
+    time = np.concatenate([[0.0], 1e-9 + 100e-12 * np.arange(5)])
+    wave = Waveform(time, np.zeros_like(time), "coarse")
+    assert largest_step(wave, 0.2e-9, 0.4e-9) == pytest.approx(1e-9)
+    assert largest_step(wave, 0.9e-9, 1.15e-9) == pytest.approx(1e-9)
+    assert largest_step(wave, 1.05e-9, 1.25e-9) == pytest.approx(100e-12)

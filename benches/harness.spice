@@ -32,7 +32,8 @@ bclock out 0 v = (time < {first - period/4} || time > {first + (cycles - 0.25)*p
 * nil to 0.135 / step over 'ramp' around 'start' and falls back around start + length, so ngspice's
 * truncation-error control holds the step near 'step' inside the window (three quarters of it with
 * gear, as the configuration sets it) and leaves it free elsewhere. The window costs about
-* length / step time points, a third more with gear, whatever the ramp. The chirp lets the step shrink gradually: a sine switched on at full frequency
+* length / step time points, a third more with gear, whatever the ramp. The chirp lets the
+* step shrink gradually: a sine switched on at full frequency
 * can alias against a coarse step and go unseen, so the ramp should be several times the deck's
 * largest step. The phase is the integral of the frequency, written with
 * log(cosh(x)) = |x| + log(1 + exp(-2|x|)) - log(2).

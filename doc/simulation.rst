@@ -44,8 +44,9 @@ each the solver restarts from a step of a few ps; for ref1g that was about 11 ti
 nanosecond for nothing. With both changes the cal deck at tt takes about 8,600 time points where
 it took 13,700, and gives the same code as 10 ps steps throughout (44,000 points); these counts
 are from hand runs of 2026-12-20 of the deck that ``signoff sim`` wrote (Design failures,
-calibration decided by the time step). In the CI run of commit 34a2d3b no step inside a checked
-window exceeded 15.6 ps over its 37 cal, tx and taps runs.
+calibration decided by the time step). Read afterwards from the waveforms of the CI run of commit
+34a2d3b, no step inside a checked window or across its ends exceeded 15.5 ps in its 37 cal, tx
+and taps runs.
 
 Before this the decks had sampling grids, pulse sources whose 10 fs pulses every 20 ps made the
 solver land a point there. Each such pulse also made it restart from femtosecond steps, about 24

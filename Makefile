@@ -83,7 +83,7 @@ sweep-corners: setup rtl layout
 
 # each block's shortest benches at the crossed corners, then tx with vdda and vddtx apart
 CROSSED_TIMING := dac_settle line_range glitch glitch_leak gate_skew comparator sar_smoke stage_match comparator_offset
-CROSSED_OUTPUT := bias_step bias_settle scs_leak balance vmid_hold
+CROSSED_OUTPUT := bias_step bias_settle scs_leak balance vmid_hold vmid_loop
 CROSSED_JOBS ?= 2
 
 # each run goes on after a bench that fails, and the target fails at the end

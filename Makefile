@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: all setup rtl layout layout-pictures tables test check signoff pulse plots step-study sweep-corners sweep-crossed clean
+.PHONY: all setup rtl layout layout-pictures tables test check signoff pulse plots vmid-loop-plot step-study sweep-corners sweep-crossed clean
 
 all: setup rtl
 
@@ -70,6 +70,12 @@ plots: setup
 	  corner=$$(basename $$run); \
 	  $(PYTHON) benches/plot_pulse.py $$run/tx.txt doc/pulse_$$corner.png --corner $$corner --view "extracted core" || exit 1; \
 	done
+
+# phase margin of the vmid hold against its DC load, from the last sign-off run and crossed sweep
+vmid-loop-plot: setup
+	$(PYTHON) benches/plot_vmid_loop.py $(BUILD)/signoff/vmid/spec/values.csv \
+	  $(BUILD)/crossed/output/vmid_loop/spec/values.csv --out doc/vmid_loop_margin.png \
+	  --title "vmid hold loop on the schematic, locked and crossed corners"
 
 # closed-loop calibration against the solver's largest step, 10 ps the reference
 step-study: setup rtl layout

@@ -37,15 +37,15 @@ xpowerdown vmid en vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=0.18 nf=1 ad=2.9 as=
 * About 0.2 uA, 0.27 uA at ff. The upper diode is the gate of every PMOS mirror, the lower one
 * sets the gate of the floating PMOS.
 * The class-AB loops below match by count of unit devices: lvt W=0.42, L=1 for PMOS and L=0.15
-* for NMOS. The short NMOS gives sink_gate about 12 Mohm, which keeps the pole there above the
-* loop's crossing while the sink carries a load.
+* for NMOS, but for the sourcing device of the output pair. The short NMOS gives sink_gate about
+* 12 Mohm, which keeps the pole there above the loop's crossing while the sink carries a load.
 xreference_upper pbias pbias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=6 m=6
-xreference_lower ibias ibias pbias pbias sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=12 m=12
+xreference_lower ibias ibias pbias pbias sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=24 m=24
 xreference_off pbias en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * NMOS reference, one PMOS unit into two stacked diodes
 xnbias_source float_n_gate pbias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnbias_upper float_n_gate float_n_gate nbias vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=3 m=3
+xnbias_upper float_n_gate float_n_gate nbias vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=6 m=6
 xnbias_lower nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnbias_off nbias en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -60,29 +60,41 @@ xhalf_track half fast vmid vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad
 xhalf_dummy half fast_b half vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * error amplifier, sense against half, output on source_gate
-xtail tail nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=3 m=3
+* The tail has its own L=1 mirror, because the amplifier's output pole follows the tail and an
+* L=0.15 mirror of nbias varies 3.5 times over the corners. It gives 110, 150 and 200 nA at ss, tt
+* and ff. The L=0.7 loads hold the gain near 27 under load, which the 6 uA step needs.
+xtail_source tail_gate pbias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtail_diode tail_gate tail_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtail_off tail_gate en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtail tail tail_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=3 m=3
 xinput_sense amplifier_mirror sense tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinput_half source_gate half tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_diode amplifier_mirror amplifier_mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2
-xload_out source_gate amplifier_mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2
+xload_diode amplifier_mirror amplifier_mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.7 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2
+xload_out source_gate amplifier_mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.7 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2
 
 * class-AB control, one unit of current from source_gate down to sink_gate through the floating pair
-* Each output gate sits one diode below its stack, so the output pair rests near 0.2 uA whatever the
-* supply, and the idle side keeps about half of that while the other carries the load.
+* Each output gate sits one diode below its stack. The lower diodes are doubled, so the output pair
+* rests near 0.1 uA (70 nA at ss, 150 nA at ff), and the idle side keeps about half of that while
+* the other carries the load.
 xfloat_source source_gate pbias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfloat_p sink_gate ibias source_gate source_gate sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfloat_n source_gate float_n_gate sink_gate vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfloat_sink sink_gate nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output pair
-* Each side sits on a long switch that is open while fast is high, so the pair cannot fight the
-* strong arms and its gates settle before hold begins. The switches also degenerate the pair by
-* about 25 kohm, so its gm under a 6 uA load grows a third as much and the loop keeps its phase
-* margin there.
-xsource vmid source_gate source_switched vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=3 m=3
+* Each side sits on a switch that is open while fast is high, so the pair cannot fight the strong
+* arms and its gates settle before hold begins.
+* The load sets the gm of the side that carries it, and with it the loop's crossing, so each side
+* is degenerated: the PMOS by its switch (23 kohm at 6 uA), the NMOS by 56 kohm of poly, which
+* unlike a long switch keeps its value from -40 to 85 C.
+* The sourcing PMOS is a single L=0.5 unit, because its gate is the amplifier's output node and
+* under load its inversion charge sets that pole, which must stay well above the crossing (2.7 MHz
+* against 1.2 MHz with 6 uA drawn at tt).
+xsource vmid source_gate source_switched vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsource_switch source_switched fast vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsink vmid sink_gate sink_switched vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2
-xsink_switch sink_switched fast_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsink_degeneration sink_switched sink_resistor vss sky130_fd_pr__res_high_po w=0.35 l=55
+xsink_switch sink_resistor fast_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsource_off source_gate en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsink_off sink_gate en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -96,6 +108,7 @@ cw_top top vss 2f
 cw_bottom bottom vss 2f
 cw_pbias pbias vss 2f
 cw_nbias nbias vss 2f
+cw_tail_gate tail_gate vss 2f
 cw_half half vss 1f
 cw_source_gate source_gate vss 1f
 cw_sink_gate sink_gate vss 1f

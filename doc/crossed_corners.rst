@@ -366,39 +366,131 @@ Output side
      - 10.1 (missed)
    * - vmid_step
      - at most 50 mV
-     - 37.8
-     - 25
-     - 34.5
-     - 30.7
-     - 34.3
+     - 33.5
+     - 23.8
+     - 41.1
+     - 29.2
+     - 30.6
    * - vmid_quiescent
      - at most 1 uA
-     - 0.592
-     - 0.683
-     - 0.731
-     - 0.638
-     - 0.594
+     - 0.640
+     - 0.823
+     - 0.854
+     - 0.728
+     - 0.717
    * - vmid_settle
      - at most 160 ns
-     - 153.7
-     - 105.5
-     - 120.4
+     - 154.0
+     - 105.8
+     - 120.5
      - 144.3
      - 112.3
    * - vmid_hold_stability
      - at most 1 mV
-     - 0.351
-     - 0.382
-     - 0.0531
-     - 0.211
-     - 0.146
+     - 0.375
+     - 0.429
+     - 0.111
+     - 0.264
+     - 0.228
 
 
 Command: ``signoff sim signoff/sweep/crossed_output.toml BENCH -j 1 --out build/crossed/output/BENCH``
 for each bench, on 2026-12-21. The balance bench needed a one-line fix first (below).
 
-The bias buffer, the leakage rows and the vmid hold pass at every crossing. vmid settles in 154 ns
-at ss, 85 C, 6 ns inside its limit, so that is the crossing to watch if the hold changes. The two
+The bias buffer, the leakage rows and the vmid hold pass at every crossing. The vmid rows come from
+``signoff sim signoff/sweep/crossed_output.toml vmid_hold -j 5`` on 2026-12-21, on the hold as it
+now stands. vmid settles in 154 ns at ss, 85 C, 6 ns inside its limit; the strong arms alone set
+that figure. The loop's margin under a DC load, from the vmid_loop bench and the same rows as the
+vmid configuration (run the same way):
+
+.. list-table:: vmid_loop, phase margin (degrees, at least 60)
+   :header-rows: 1
+
+   * - Load on vmid
+     - ss, 1.71 V, 85 C
+     - ff, 1.89 V, -40 C
+     - ff, 1.71 V, 85 C
+     - tt, RC high
+     - tt, RC low
+   * - 1 uA pushed in
+     - 72.4
+     - 62.9
+     - 74.5
+     - 73.8
+     - 67.1
+   * - 2 uA pushed in
+     - 72.2
+     - 61.5
+     - 72.6
+     - 73.8
+     - 65.8
+   * - 3 uA pushed in
+     - 73.3
+     - 62.0
+     - 73.2
+     - 74.9
+     - 66.5
+   * - 4 uA pushed in
+     - 74.9
+     - 63.0
+     - 74.4
+     - 76.3
+     - 67.8
+   * - 5 uA pushed in
+     - 76.5
+     - 64.2
+     - 75.8
+     - 77.7
+     - 69.3
+   * - 6 uA pushed in
+     - 78.3
+     - 65.6
+     - 77.4
+     - 79.1
+     - 70.9
+   * - 1 uA drawn out
+     - 70.9
+     - 78.5
+     - 78.8
+     - 75.7
+     - 73.6
+   * - 2 uA drawn out
+     - 66.7
+     - 74.3
+     - 74.7
+     - 71.9
+     - 69.0
+   * - 3 uA drawn out
+     - 64.7
+     - 71.4
+     - 72.3
+     - 69.5
+     - 66.2
+   * - 4 uA drawn out
+     - 64.2
+     - 69.3
+     - 70.6
+     - 68.0
+     - 64.4
+   * - 5 uA drawn out
+     - 65.4
+     - 67.8
+     - 69.5
+     - 67.0
+     - 63.3
+   * - 6 uA drawn out
+     - 71.0
+     - 66.5
+     - 68.8
+     - 66.5
+     - 62.8
+
+The worst crossing is ff, 1.89 V, -40 C with 2 uA pushed in, 61.5 degrees, where the weak-inversion
+gains of the amplifier and of sink_gate are highest. The 6 uA step moves vmid most at ff, 1.71 V,
+85 C (41.1 mV), where the pushed side runs short of room at the top of source_gate (design
+failures, vmid hold loop).
+
+The two
 bias settling rows are missed at every crossing, as they are at the locked corners (signoff/pending,
 bias_settle_vbn and bias_settle_vbp), and by similar amounts.
 
@@ -536,16 +628,17 @@ What was not run
 
 Every bench ran once a corner without mismatch. ``make sweep-crossed`` was not run as one command:
 the benches ran one signoff sim at a time with ``-j 1``, beside the tx runs, to keep two ngspice
-processes at most. The output configuration's scs_peak, the whole-circuit cal, taps and powerdown
+processes at most, but for vmid_hold and vmid_loop, which ran with ``-j 5`` on an idle machine. The output configuration's scs_peak, the whole-circuit cal, taps and powerdown
 benches and the stability bench were not run at the crossings (make sweep-corners covers the
-calibration at ss, 85 C and ff, -40 C). The timing rows were taken before the re-trim of the DAC,
-the launch replica and the strobe path, and must be run again after it.
+calibration at ss, 85 C and ff, -40 C); the vmid loop ran there under load in the vmid_loop bench.
+The timing rows were taken before the re-trim of the DAC, the launch replica and the strobe path,
+and must be run again after it.
 
 Run times
 ---------
 
 Each figure is one ngspice run on one core, on a machine shared with other jobs (2026-12-21). A
-whole ``make sweep-crossed`` is about 162 core-minutes, 114 of them in the block benches and 48 in
+whole ``make sweep-crossed`` is about 169 core-minutes, 121 of them in the block benches and 48 in
 the two tx runs. It is not part of ``make check``.
 
 .. list-table:: Minutes a run
@@ -651,10 +744,17 @@ the two tx runs. It is not part of ``make check``.
      - 1.0
    * - crossed_output
      - vmid_hold
-     - 0.9
-     - 0.9
+     - 0.6
+     - 0.6
      - 0.7
      - 0.7
-     - 0.7
+     - 0.5
+   * - crossed_output
+     - vmid_loop
+     - 1.1
+     - 2.1
+     - 1.2
+     - 1.3
+     - 1.3
 
 The two tx runs took 24.6 and 23.0 minutes.

@@ -133,7 +133,8 @@ Blocks
        inverters a polarity
    * - line_bias
      - vmid for the line and the comparator, strong during calibration, then an error amplifier
-       against vdda/2 with a class-AB output, biased from the ibias sink of bias
+       against vdda/2 with a class-AB output, biased from the ibias sink of bias. The hold takes
+       the pulses' net charge, up to 6 uA either way, and keeps its phase margin while doing so
    * - combining_line
      - Eight-section LC ladder at 50 ohm with Q = 10, back termination at tap 1, DC block and
        rfout at tap 8
@@ -144,7 +145,7 @@ Blocks
 Results
 -------
 
-Figures from the clean-clone run of ``bash .ci/run`` on commit 36e8d34 on 2026-12-21 (tables and
+Figures from the clean-clone run of ``bash .ci/run`` on commit effd5b1 on 2026-12-21 (tables and
 post logs of ``signoff run``). The whole-circuit benches simulate the extracted delay line and
 comparator inside the circuit; the other blocks are schematics with junctions and estimated wire
 loads. The reference pattern is sign +,-,+,-,+,-,+,- and magnitude 2,4,6,7,7,6,4,2 on taps 1 to 8,
@@ -193,12 +194,27 @@ triggered at 2 MHz.
      - at most 2
      -
      -
-     - 1.51
+     - 1.54
    * - Energy per pulse (pJ)
      - 20 (stretch)
      - 30.0
      -
      -
+   * - vmid hold phase margin, 6 uA pushed in to 6 uA drawn out (degrees)
+     - at least 60
+     - 64.8
+     - 64.7
+     - 65.9
+   * - vmid movement on a 6 uA step either way (mV)
+     - at most 50
+     - 29.6
+     - 33.2
+     - 39.2
+   * - vmid hold quiescent current, ibias included (uA)
+     - at most 1
+     - 0.73
+     - 0.56
+     - 0.89
 
 At ss, 1.71 V, -40 C the PMOS half of each current source passes no pulse at the calibrated
 glitch width (96 ps), so only the NMOS taps reach the antenna and the spectrum peaks at 0.37 GHz
@@ -207,6 +223,16 @@ glitch width (96 ps), so only the NMOS taps reach the antenna and the spectrum p
 logic's own leakage, because the logic runs in Icarus through d_cosim, which draws no supply
 current; the clock gate and the logic's input buffers are transistors and are counted. The plan
 estimates the logic's leakage at 0.4 uA against the 2 uA limit.
+
+The vmid hold takes the pulses' net charge, about 47 fC a unit of the signed magnitudes' sum, as a
+DC current through vmid: up to 5.3 uA at 2 MHz with every tap negative at magnitude 7. Its phase
+margin falls as that current grows, because the output device that carries it gains gm, and it is
+lowest with 3 to 6 uA drawn. The vmid rows come from the vmid configuration's benches on the
+schematic. The plot (``make vmid-loop-plot``) adds the five crossed corners (``signoff sim
+signoff/sweep/crossed_output.toml vmid_loop``, 2026-12-21), where the lowest margin is 61.5
+degrees, at ff, 1.89 V, -40 C with 2 uA pushed in.
+
+.. image:: vmid_loop_margin.png
 
 Departures from the plan
 ------------------------

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit existed. Each finding below has its failing case, its
 severity, the fix that the design took and the test or run that covers it, with the result at tt.
 Findings 1 to 8 come from the first review of the plan, and finding A from a second reading of it.
-Findings 9 to 21 come from the review of the first whole-circuit cut, further down.
+Findings 9 to 21 come from the review of the first whole-circuit cut, further down, and 22 from
+a later reading of the vmid hold.
 
 .. list-table::
    :header-rows: 1
@@ -136,8 +137,8 @@ comparator.
      - breaks vmid_step
      - an error amplifier against vdda/2 with a class-AB output, biased from iref
      - vmid_hold at every corner, stability bench
-     - met at every corner: 32.3, 37.1 and 31.7 mV on the 6 uA step at tt, ss and ff,
-       settled in 127 to 135 ns, 0.49 to 0.77 uA quiescent; phase margin 78.4, 83.3 and 83.8
+     - met at every corner: 29.6, 33.2 and 39.2 mV on the 6 uA step at tt, ss and ff,
+       settled in 127 to 135 ns, 0.56 to 0.89 uA quiescent; phase margin 83.8, 84.1 and 88.4
        degrees
    * - 12
      - vbp is referenced to vdda while the PMOS units sit on vddtx, and the source gates carry
@@ -174,9 +175,8 @@ comparator.
        after its second trigger, m-lumped units where no mismatch row reads them, a settled start
        for the balance bench, the whole transmitter's configuration run beside the others
      - Bench run times, CI log
-     - not met: make check took 2,585 s on eight cores against about 30 minutes, its bench
-       runs add up to 507 minutes of wall time with up to two runs a core, and that run
-       recorded no processor total (Bench run times)
+     - not met: make check took 2,335 s on eight cores against about 30 minutes and 279
+       core-minutes of processor time against 220 (Bench run times)
    * - 17
      - a single ratioed diode cannot feed 500 uA units from 1 uA
      - breaks the bias budget
@@ -202,9 +202,8 @@ comparator.
      - breaks the CI budget
      - budget of 220 core-minutes and the further levers of 16
      - Bench run times
-     - not met: make check took 2,585 s on eight cores against about 30 minutes, its bench
-       runs add up to 507 minutes of wall time with up to two runs a core, and that run
-       recorded no processor total (Bench run times)
+     - not met: make check took 2,335 s on eight cores against about 30 minutes and 279
+       core-minutes of processor time against 220 (Bench run times)
    * - 21
      - only the launch twins are drawn, the strobe twins keep their estimates
      - costs tap_delay margin
@@ -212,5 +211,11 @@ comparator.
        replica in timing_comparator
      - cal at every corner on the extracted core, gate_skew
      - 121.8, 125.7 and 123.5 ps at codes 14, 19 and 10 at tt, ss and ff (ext.); skew -10.0,
-       +6.2 and -1.1 ps; stage sigma 4.28 ps over 30 samples; one sample of 30 at 116.2 ps
+       +6.2 and -1.1 ps; stage sigma 4.35 ps over 30 samples; one sample of 30 at 116.0 ps
        against the project's own 117 ps (pending)
+   * - 22
+     - with 1 to 6 uA of the pulses' charge on vmid the hold keeps 41 to 58 degrees
+     - breaks loop_stability
+     - one L=0.5 sourcing unit, own tail mirror, poly sink degeneration
+     - vmid_loop bench
+     - at least 64.7 degrees at every corner

@@ -124,6 +124,14 @@ closed loop's, and drives it from the test source through 1 F. The loop gain is 
 -v(vmid)/v(sense). Opening at a gate is exact but for the gate's 1 fF, which leaves vmid's 30 pF
 for the driven side.
 
+The margin of that loop depends on the DC current on vmid, because the current sets the gm of the
+class-AB output device that carries it. The pulses' net charge returns through vmid: about 47 fC
+a unit of the signed magnitudes' sum, 5.3 uA at 2 MHz with every tap negative at 7. The vmid_loop
+bench (vmid configuration) draws or pushes 1 to 6 uA through kit mirrors, in 1 uA steps, and reads
+the margin at each load with a fresh operating point. There the injection is a 0 V source in
+series with sense, which gives the same return ratio. The 1 TH and 1 F break returned a noisy
+response once a load flowed.
+
 The bias buffer is opened at a pair of ports too: its output sink_gate and its inverting input
 buffer_sense, which the level above ties together. Here the input is the
 gate of an 80 um device, about 0.5 pF against some 4 pF on the output, so a voltage injection

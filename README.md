@@ -24,7 +24,8 @@ delays equal one period of the 1 GHz reference.
 ## Results
 
 Figures on the kit's transistor models from the clean-clone run of `bash .ci/run` named below
-(commit 36e8d34 on 2026-12-21, 2,585 s on eight cores, every configuration SIGNOFF PASS or SIGNOFF OPEN), read from each configuration's spec/table.md, values.csv and post logs. "ext." marks a
+(commit effd5b1 on 2026-12-21, 2,335 s on eight cores, every configuration SIGNOFF PASS or
+SIGNOFF OPEN), read from each configuration's spec/table.md, values.csv and post logs. "ext." marks a
 figure whose bench simulates the extracted delay line and comparator inside the circuit; the
 other blocks are schematics with junctions and estimated wire loads everywhere.
 
@@ -34,19 +35,21 @@ other blocks are schematics with junctions and estimated wire loads everywhere.
 | In-band energy, 3.1 to 4.8 GHz | at least 60% | 86.9 | 34.7 | 82.3 | ext. | missed at ss (pending) |
 | Output into 50 ohm, peak to peak, smaller of first and later pulse | at least 60 mV | 204 | 83 | 220 | ext. | met |
 | Mean tap delay after calibration | 117 to 133 ps | 121.8 | 125.7 | 123.5 | ext. | met |
-| Mean tap delay, each of 30 mismatch samples at tt (own row) | 117 to 133 ps | 116.2 to 131.6 | | | ext. | one sample missed (pending) |
-| Stage delay sigma, 30 mismatch samples at tt | at most 6 ps | 4.28 | | | ext. | met |
+| Mean tap delay, each of 30 mismatch samples at tt (own row) | 117 to 133 ps | 116.0 to 131.5 | | | ext. | one sample missed (pending) |
+| Stage delay sigma, 30 mismatch samples at tt | at most 6 ps | 4.35 | | | ext. | met |
 | Enable to calibrated | at most 500 ns | 408 | 408 | 408 | ext. | met |
 | Supply current at 2 MHz, iref included | at most 55 uA | 33.3 | | | ext. | met |
-| Power-down current after operation, clocks running | at most 2 uA | | | 1.51 | ext. | met |
-| Phase margin, vmid loop and bias buffer | at least 60 degrees | 78.4, 67.5 | 83.3, 72.2 | 83.8, 64.0 | schematic | met |
+| Power-down current after operation, clocks running | at most 2 uA | | | 1.54 | ext. | met |
+| Phase margin, vmid loop and bias buffer | at least 60 degrees | 83.8, 67.5 | 84.1, 72.2 | 88.4, 64.0 | schematic | met |
+| Phase margin, vmid loop with 1 to 6 uA drawn from or pushed into vmid, worst of twelve loads | at least 60 degrees | 64.8 | 64.7 | 65.9 | schematic | met |
 | Energy per pulse at 2 MHz (stretch) | at most 20 pJ | 30.0 | | | ext. | missed, stretch |
 | Magnitude span of one tap, codes 1 to 7 (stretch) | at least 14 dB | 15.6 | | | schematic | met, stretch |
 | Magnitude steps that fall, codes 1 to 7 (stretch) | none | 0 | | | schematic | met, stretch |
-| Charge balance of one tap, code 7 (own row) | at most 5% | 10.0 | 200 | 7.9 | ext. | missed (pending) |
+| Charge balance of one tap, code 7 (own row) | at most 5% | 10.0 | 200 | 7.8 | ext. | missed (pending) |
 | Calibrated code (tx bench) | | 13 | 19 | 10 | ext. | |
 | Tap spacing at rfout | | 124.7 ps | 132.7 ps | 121.7 ps | ext. | |
-| vmid step at 6 uA after calibration | at most 50 mV | 32.3 | 37.1 | 31.7 | schematic | met |
+| vmid step at 6 uA after calibration | at most 50 mV | 29.6 | 33.2 | 39.2 | schematic | met |
+| vmid hold quiescent current, ibias included | at most 1 uA | 0.73 | 0.56 | 0.89 | schematic | met |
 | vsp time constant | at most 4 ns | 3.73 | 3.60 | 3.79 | ext. | met |
 | Launch against strobe skew | -16 to 16 ps | -10.0 | +6.2 | -1.1 | ext. | met |
 

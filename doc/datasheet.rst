@@ -27,7 +27,8 @@ Ports
      - 1.71 to 1.89 V. vddtx feeds the current sources and their 160 pF of decoupling, vdda the rest
    * - en
      - in
-     - High runs the IP. Low is power-down and resets the logic
+     - Must be low while the supplies come up. Low is power-down and resets the logic; high runs
+       the IP
    * - clk
      - in
      - 31.25 MHz logic clock, rising edges aligned with rising edges of ref1g
@@ -93,8 +94,10 @@ Each step sets the trial bit on a rising clk edge and raises arm on the falling 
 gate launches one ref1g edge down the line and strobes the comparator with the next, through a
 copy of stage 0 and of the comparator core, so both paths move alike with the code. A line whose
 eighth tap rose before the strobe is early, so its bit is cleared. With clk at 32 ns, cal_done
-rises about 408 ns after en. The first trigger may follow one clk cycle later. From done on, the
-clock gate holds the logic's clock low, so the flops draw nothing while pulses are sent.
+rises about 408 ns after en. The code is then held, so the tap delay follows later changes of
+temperature and supply; take en low and high again to calibrate anew. The first trigger may follow
+one clk cycle later. From done on, the clock gate holds the logic's clock low, so the flops draw
+nothing while pulses are sent.
 
 After cal_done, each trig edge passes the launch mux into the line. A tap whose magnitude is not
 zero fires its PMOS units (sign 1) or NMOS units (sign 0) for the width of its glitch, about 120 ps

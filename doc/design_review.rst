@@ -211,8 +211,9 @@ comparator.
        replica in timing_comparator
      - cal at every corner on the extracted core, gate_skew
      - 121.8, 125.7 and 123.5 ps at codes 14, 19 and 10 at tt, ss and ff (ext.); skew -10.0,
-       +6.2 and -1.1 ps; stage sigma 4.35 ps over 30 samples; one sample of 30 at 116.0 ps
-       against the project's own 117 ps (pending)
+       +6.2 and -1.1 ps; stage 5 delay sigma (t4 to t5) 4.35 ps, 30 mismatch samples at tt,
+       codes from a trim search; one sample of 30 at 116.0 ps against the project's own 117 ps
+       (pending)
    * - 22
      - with 1 to 6 uA of the pulses' charge on vmid the hold keeps 41 to 58 degrees
      - breaks loop_stability

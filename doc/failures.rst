@@ -807,3 +807,26 @@ signoff/pending; centring tt needs a trim that does not push ss past +16 ps of s
 to 112 ps, section on the current sources). The tx bench at ss then shows only the NMOS taps: the
 pulse peaks at 0.37 GHz with 34.7% in band and 82.9 mV. The rows stand in signoff/pending with the
 balance row.
+
+Datasheet claims
+----------------
+
+**en at power-up.** The datasheet said only that en low resets the logic. The SAR logic has no
+power-on reset, so with en high while the supplies come up its control flops start wherever they
+land: a start with the cycle counter at 11 and done low never reaches done, and a start with done
+high closes the clock gate and leaves cal_done and tx_en high over a code that was never
+calibrated. These figures come from the session that filed the issue (Icarus, the shipped logic
+from each of the 1,024 start states of its control flops, en high for 64 clocks: 32 states never
+reach done); its deck is not in the project and was not run again for this note. The en row of the
+Ports table now says that en must be low while the supplies come up.
+
+**The held code.** Calibration runs once after en rises and the code is then held, which nothing
+said. From the same session, with the code that tt, 1.8 V, 27 C calibrates to held, the mean tap
+delay moved by about +10 ps at -40 C, -5 ps at 85 C, +8 ps at 1.71 V and -6 ps at 1.89 V, which can
+take it outside 117 to 133 ps; not run again here. The datasheet's Operation section now says that
+the code is held and that en low and high again calibrates anew.
+
+**The stage delay sigma row.** The README row read as the sigma of every stage after the shipped
+logic's calibration. The figure is the delay from t4 to t5 over 30 mismatch samples at tt whose
+codes come from the cal bench's trim search (``stage_delay_ps`` in the cal bench's post-processing).
+Every place that gives the figure now says so.

@@ -239,12 +239,12 @@ mean tap delay of 120.9 ps, and ff, 1.89 V, -40 C to code 14 with 124.4 ps. Ever
 keeps at least two codes from either end of the range.
 
 Under mismatch the trim search of three samples at tt found codes 16, 16 and 11, with mean tap
-delays of 123.3, 126.4 and 118.8 ps and a stage delay sigma of 3.98 ps
+delays of 123.3, 126.4 and 118.8 ps and a stage 5 delay sigma (t4 to t5) of 3.98 ps
 (``signoff sim signoff/pudpulser.toml cal --corner tt_1v80_27C --samples 3``, 2026-12-21). Eight
 more samples (``--samples 8 --seed 2``) found codes 11 to 19 and mean tap delays from 117.9 to
-127.4 ps, with a stage delay sigma of 3.80 ps. Over the eleven samples the mean tap delay averages
-123.4 ps with a standard deviation of 3.1 ps, and the lowest sample sits 0.9 ps above the 117 ps
-limit, so a run of 30 samples can miss tap_delay_mismatch at its low end. The nominal tt run
+127.4 ps, with a stage 5 delay sigma (t4 to t5) of 3.80 ps. Over the eleven samples the mean tap
+delay averages 123.4 ps with a standard deviation of 3.1 ps, and the lowest sample sits 0.9 ps
+above the 117 ps limit, so a run of 30 samples can miss tap_delay_mismatch at its low end. The nominal tt run
 lands 3.2 ps short of 125 ps. The -10 ps skew at tt accounts for about 1.3 ps of that.
 
 The comparator bench places its decisions after opposite ones about the drawn comparator's own

@@ -2,7 +2,8 @@
 
 pudpulser is a low-band impulse-radio UWB pulse generator, hard IP for a wireless sensor
 microcontroller on SKY130. It sends 1 ns pulses centred near 4 GHz into a 50 ohm antenna, from a
-1.71 to 1.89 V supply between -40 and 85 C, and calibrates its own tap delay at wake-up.
+1.71 to 1.89 V supply between -40 and 85 C, and calibrates its own tap delay each time it is
+enabled.
 
 It is a distributed waveform generator. A trigger edge runs down an eight-stage current-starved
 delay line with taps 125 ps apart. Each tap fires a sign-steered glitch generator, which switches a
@@ -36,7 +37,7 @@ other blocks are schematics with junctions and estimated wire loads everywhere.
 | Output into 50 ohm, peak to peak, smaller of first and later pulse | at least 60 mV | 204 | 83 | 220 | ext. | met |
 | Mean tap delay after calibration | 117 to 133 ps | 121.8 | 125.7 | 123.5 | ext. | met |
 | Mean tap delay, each of 30 mismatch samples at tt (own row) | 117 to 133 ps | 116.0 to 131.5 | | | ext. | one sample missed (pending) |
-| Stage delay sigma, 30 mismatch samples at tt | at most 6 ps | 4.35 | | | ext. | met |
+| Stage 5 delay sigma (t4 to t5), 30 mismatch samples at tt, codes from a trim search | at most 6 ps | 4.35 | | | ext. | met |
 | Enable to calibrated | at most 500 ns | 408 | 408 | 408 | ext. | met |
 | Supply current at 2 MHz, iref included | at most 55 uA | 33.3 | | | ext. | met |
 | Power-down current after operation, clocks running | at most 2 uA | | | 1.54 | ext. | met |
